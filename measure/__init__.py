@@ -1,0 +1,1 @@
+"""Figures of the Gonda channel from ngspice bench logs."""

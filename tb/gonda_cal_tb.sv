@@ -1,0 +1,153 @@
+// Self-checking bench for the offset search against the channel model.
+`timescale 1ns / 1ps
+
+module gonda_cal_tb;
+
+    localparam time PERIOD         = 1000ns;
+    localparam int  CLOCK_LIMIT    = 32;            // reset release to done
+    localparam int  TIMEOUT_CLOCKS = 80;
+    localparam int  HOLD_CLOCKS    = 10;            // watched after done
+    localparam real RESIDUAL_LIMIT = 1.0 + 1e-9;    // mV, half a trim step
+    localparam real NOISE_MV       = 0.57;          // rms on every vote
+    localparam int  NOISY_SEEDS    = 200;
+    localparam int  REPORT_LIMIT   = 20;
+
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       comp;
+    logic [6:0] trim;
+    logic       calm;
+    logic       done;
+
+    gonda_cal dut (.clk, .rst_n, .comp, .trim, .calm, .done);
+
+    channel_model channel (.clk, .trim, .calm, .comp);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int  cases          = 0;
+    int  failures       = 0;
+    int  max_cal_clocks = 0;
+    real noisy_worst_mv = 0.0;
+
+    // Icarus 13 returns 1 for $isunknown of any concatenation, so the outputs are
+    // passed through a variable first.
+    function automatic bit unknown(input logic [8:0] outputs);
+        return $isunknown(outputs);
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    task automatic report(input string message, input real offset_mv, input real comp_offset_mv);
+        if (failures < REPORT_LIMIT)
+            $display("fail: %s (offset %0.3f mV, comparator %0.3f mV, trim %b)",
+                     message, offset_mv, comp_offset_mv, trim);
+    endtask
+
+    // ONE CALIBRATION FROM RESET
+    task automatic run_case(input real offset_mv, input real comp_offset_mv, input real noise_mv,
+                            input int unsigned seed, input bit check_residual,
+                            output real residual_mv);
+        int         clocks;
+        bit         failed;
+        logic [6:0] final_trim;
+        string      reason;
+
+        failed = 0;
+        reason = "";
+        channel.configure(offset_mv, comp_offset_mv, noise_mv, seed);
+
+        // Reset is asserted and released in the low phase, well away from either edge.
+        @(negedge clk);
+        #(PERIOD / 4) rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        if (unknown({trim, calm, done}) || trim !== 7'b1000000 || calm !== 1'b1 || done !== 1'b0) begin
+            failed = 1;
+            reason = "wrong outputs in reset";
+        end
+        #(PERIOD / 4) rst_n = 1'b1;
+
+        // SEARCH
+        clocks = 0;
+        while (done !== 1'b1 && clocks < TIMEOUT_CLOCKS) begin
+            @(posedge clk);
+            #1;
+            clocks++;
+            if (unknown({trim, calm, done})) begin
+                failed = 1;
+                reason = "unknown output during search";
+            end else if (calm !== !done) begin
+                failed = 1;
+                reason = "calm and done disagree";
+            end
+        end
+        if (clocks > max_cal_clocks) max_cal_clocks = clocks;
+        if (done !== 1'b1 || clocks > CLOCK_LIMIT) begin
+            failed = 1;
+            reason = $sformatf("done after %0d clocks", clocks);
+        end
+
+        // AFTER DONE
+        final_trim = trim;
+        repeat (HOLD_CLOCKS) begin
+            @(posedge clk);
+            #1;
+            if (unknown({trim, calm, done}) || trim !== final_trim || calm !== 1'b0 || done !== 1'b1) begin
+                failed = 1;
+                reason = "outputs moved after done";
+            end
+        end
+
+        residual_mv = offset_mv + real'(127 - 2 * int'(final_trim)) - comp_offset_mv;
+        if (check_residual && magnitude(residual_mv) > RESIDUAL_LIMIT) begin
+            failed = 1;
+            reason = $sformatf("residual %0.3f mV", residual_mv);
+        end
+
+        cases++;
+        if (failed) begin
+            report(reason, offset_mv, comp_offset_mv);
+            failures++;
+        end
+    endtask
+
+    initial begin
+        real residual_mv;
+        real offset_mv;
+        int unsigned draw;
+
+        // EVERY WHOLE MILLIVOLT
+        for (int millivolts = -127; millivolts <= 127; millivolts++)
+            run_case(real'(millivolts), 0.0, 0.0, 1, 1, residual_mv);
+
+        // FRACTIONAL OFFSETS
+        for (int k = 0; k <= 100; k++)
+            run_case(-126.8 + 2.53 * k, 0.0, 0.0, 1, 1, residual_mv);
+
+        // COMPARATOR OFFSET
+        // The search settles on the comparator threshold, so the residual is taken from it.
+        for (int k = -10; k <= 10; k++) begin
+            run_case(12.0 * k + 0.3, 0.45, 0.0, 1, 1, residual_mv);
+            run_case(12.0 * k - 0.7, -0.45, 0.0, 1, 1, residual_mv);
+        end
+
+        // VOTE NOISE
+        // Offsets are spread over the trim range by a fixed hash of the seed.
+        for (int seed = 1; seed <= NOISY_SEEDS; seed++) begin
+            draw = seed * 32'd2654435761;
+            offset_mv = -120.0 + 240.0 * real'(draw >> 8) / 16777216.0;
+            run_case(offset_mv, 0.0, NOISE_MV, seed, 0, residual_mv);
+            if (magnitude(residual_mv) > noisy_worst_mv) noisy_worst_mv = magnitude(residual_mv);
+        end
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $display("max_cal_clocks = %0d", max_cal_clocks);
+        $display("noisy_worst_residual_mv = %0.3f", noisy_worst_mv);
+        $display("bench_complete = 1");
+        $finish;
+    end
+
+endmodule
