@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= channel
 CONFIG := signoff/gonda.toml
 
-.PHONY: all rtl test channel bench signoff tables logic clean
+.PHONY: all rtl test channel bench signoff tables logic flow clean
 
 all: rtl
 
@@ -32,6 +32,14 @@ bench: rtl
 # SIGN-OFF
 signoff: rtl
 	signoff run $(CONFIG)
+
+# LOGIC BENCHES
+logic: rtl
+	bash tb/run_logic.sh
+
+# STOCK FLOW
+flow:
+	bash flow/run_flow.sh
 
 # SIZING TABLES
 tables:
