@@ -2,7 +2,6 @@ Gonda whole channel: reset, start-up calibration, then -200, 0 and +200 fF
 .param vdd=1.8
 .include ../cells/afe.spice
 .include ../cells/core.spice
-.options klu
 
 * SUPPLY AND BENCH LEVELS
 vsup vdd_src 0 {vdd}

@@ -1,0 +1,137 @@
+Gonda whole channel at 2 MS/s: reset, start-up calibration, then -200, 0 and +200 fF
+.param vdd=1.8
+.include ../cells/afe.spice
+.include ../cells/core.spice
+
+* SUPPLY AND BENCH LEVELS
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 0.5
+csup vdd 0 1n
+* Twice the bias current doubles I1, I2 and the detector's current for the shorter phases.
+ibias vdd ibias 20u
+vvcm vcm_src 0 0.8
+rvcm vcm_src vcm 20
+cvcm vcm 0 200p
+vvexh vexh_src 0 1.3
+rvexh vexh_src vexh 20
+cvexh vexh 0 200p
+vvexl vexl_src 0 0.3
+rvexl vexl_src vexl 20
+cvexl vexl 0 200p
+vvtrh vtrh_src 0 0.9
+rvtrh vtrh_src vtrh 20
+cvtrh vtrh 0 200p
+vvtrl vtrl_src 0 0.7
+rvtrl vtrl_src vtrl 20
+cvtrl vtrl 0 200p
+
+* CLOCK AND RESET
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 0.15u 0 0.151u {vdd})
+rrst rst_src rst_n 50
+
+* SENSOR
+* Each 2 pF side is split in two. One half hangs on the excitation node; the other is driven from a
+* copy of it scaled by (1 +- dC/1 pF), so the charge moved is (2 pF +- dC) times the step while X
+* and the driver each see 2 pF. Real capacitors keep the charge exact where ddt() in a source
+* does not. dC (in fF, as volts on node dc) changes only in PH1, while X is held at VCM.
+csp exp x 1p
+csp_load exp 0 1p
+bsp sp 0 v=(1+v(dc)*1e-3)*v(exp)
+csp_move sp x 1p
+csn exn x 1p
+csn_load exn 0 1p
+bsn sn 0 v=(1-v(dc)*1e-3)*v(exn)
+csn_move sn x 1p
+vdc dc 0 pwl(0 0 15.525u 0 15.575u -200 16.025u -200 16.075u 0 16.525u 0 16.575u 200)
+cvh vh 0 0.1p
+
+* FEEDBACK CAPACITOR REPLICA
+* The same MIM as Cf, ramped at 1 V/us, reads the corner's own Cf for the gain.
+vcf cf_top 0 pwl(0 0 1u 1)
+xcf cf_top 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* CALIBRATION LOGIC
+aclk [clk rst_n comp] [clk_d rst_d comp_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+alogic [clk_d rst_d comp_d] [t6 t5 t4 t3 t2 t1 t0 calm_d done_d] gonda_cal
+.model gonda_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gonda_cal.vvp"]
+aout [t6 t5 t4 t3 t2 t1 t0 calm_d done_d] [l6 l5 l4 l3 l2 l1 l0 calm_l done_l] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+xb6 l6 0 0 vdd vdd trim6 sky130_fd_sc_hd__buf_2
+xb5 l5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xb4 l4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xb3 l3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xb2 l2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xb1 l1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xb0 l0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbc calm_l 0 0 vdd vdd calm sky130_fd_sc_hd__buf_2
+xbd done_l 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+cdone done 0 5f
+
+* CHANNEL
+xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 calm comp afe
+
+.control
+set num_threads=1
+save v(vdd) v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(done) v(xafe.e1) v(xafe.e2) v(xafe.s) v(xafe.ph2) vsup#branch
+tran 10n 17.03u 0 1n
+meas tran vdd_v find v(vdd) at=0.45u
+let half = vdd_v/2
+
+* calibration
+meas tran done_rise_s when v(done)=half rise=1
+meas tran vh_before find v(vh) at=1.9975u
+let rst_release_s = 0.1505e-6
+let clk_period_s = 0.5u
+
+* conversions at 15.5, 16 and 16.5 us
+meas tran conv_vh_1 find v(vh) at=15.9975u
+meas tran conv_vh_2 find v(vh) at=16.4975u
+meas tran conv_vh_3 find v(vh) at=16.9975u
+let conv_dc_ff_1 = -200
+let conv_dc_ff_2 = 0
+let conv_dc_ff_3 = 200
+meas tran vcm_v find v(vcm) at=16.9975u
+
+* ramp timing
+meas tran e1_on_1 when v(xafe.e1)=half rise=1 from=15.75u
+meas tran e1_off_1 when v(xafe.e1)=half fall=1 from=15.75u
+meas tran e2_off_1 when v(xafe.e2)=half fall=1 from=15.75u
+meas tran s_off_1 when v(xafe.s)=half fall=1 from=15.75u
+meas tran ph2_off_1 when v(xafe.ph2)=half fall=1 from=15.75u
+meas tran e1_on_2 when v(xafe.e1)=half rise=1 from=16.25u
+meas tran e1_off_2 when v(xafe.e1)=half fall=1 from=16.25u
+meas tran e2_off_2 when v(xafe.e2)=half fall=1 from=16.25u
+meas tran s_off_2 when v(xafe.s)=half fall=1 from=16.25u
+meas tran ph2_off_2 when v(xafe.ph2)=half fall=1 from=16.25u
+meas tran e1_on_3 when v(xafe.e1)=half rise=1 from=16.75u
+meas tran e1_off_3 when v(xafe.e1)=half fall=1 from=16.75u
+meas tran e2_off_3 when v(xafe.e2)=half fall=1 from=16.75u
+meas tran s_off_3 when v(xafe.s)=half fall=1 from=16.75u
+meas tran ph2_off_3 when v(xafe.ph2)=half fall=1 from=16.75u
+let e1_ns_1 = (e1_off_1 - e1_on_1)*1e9
+let e2_ns_1 = (e2_off_1 - e1_off_1)*1e9
+let slack_ns_1 = (ph2_off_1 - s_off_1)*1e9
+let e1_ns_2 = (e1_off_2 - e1_on_2)*1e9
+let e2_ns_2 = (e2_off_2 - e1_off_2)*1e9
+let slack_ns_2 = (ph2_off_2 - s_off_2)*1e9
+let e1_ns_3 = (e1_off_3 - e1_on_3)*1e9
+let e2_ns_3 = (e2_off_3 - e1_off_3)*1e9
+let slack_ns_3 = (ph2_off_3 - s_off_3)*1e9
+
+* supply
+meas tran idd_avg_a avg vsup#branch from=15.5u to=17u
+
+* feedback capacitor and excitation as simulated
+meas tran cf_current avg i(vcf) from=0.2u to=0.8u
+let cf_f = abs(cf_current)/1e6
+meas tran vexh_v find v(vexh) at=16.95u
+meas tran vexl_v find v(vexl) at=16.95u
+let vexc_v = vexh_v - vexl_v
+
+print rst_release_s clk_period_s conv_dc_ff_1 conv_dc_ff_2 conv_dc_ff_3 e1_ns_1 e2_ns_1 slack_ns_1 e1_ns_2 e2_ns_2 slack_ns_2 e1_ns_3 e2_ns_3 slack_ns_3 cf_f vexc_v
+echo "bench_complete = 1"
+.endc
+.end
