@@ -3,6 +3,9 @@ Gonda sweep: 17 points over +-200 fF at a fixed trim code, then alternating full
 .include ../cells/afe.spice
 .include ../cells/core.spice
 
+* The default tolerance moves single points by up to 1.5 mV, which the INL would read as error.
+.options reltol=1e-4
+
 * SUPPLY AND BENCH LEVELS
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5

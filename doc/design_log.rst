@@ -132,3 +132,11 @@ two conversions the ramp controller's stop flip-flop changed state 0.3 ns into a
 clock edge and its D input low, so S opened at the coarse crossing and VH held 0.889 V. The same
 deck on the default sparse solver converts every cycle correctly. No deck uses KLU now, at about a
 quarter more run time.
+
+Simulator tolerance and the held output
+---------------------------------------
+
+A 3-point conversion at tt moved by 0.9 mV at 0 fF and 1.5 mV at +200 fF between the default
+tolerance and ``reltol=1e-4``, at 2.8 times the CPU time. The sweep decks, which the INL row reads,
+run at ``reltol=1e-4``. The channel decks keep the default to fit the 20-sample mismatch run into
+the CI time, so their offsets carry up to about 1 mV of numerical error.
