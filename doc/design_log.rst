@@ -111,8 +111,8 @@ Blanking too long at 2 MS/s
 
 At 2 MS/s the bench doubles IBIAS, so I1 ramps VO twice as fast and the lowest crossings come about
 20 ns after E1 starts. The blanking time is a fixed RC (about 35 ns at tt), so those DET rises are
-ignored, E1 runs on and VO ends at the rail. The tt sweep at 2 MS/s reads points at dC = +150 fF and
-above at 1.8 V (``inl_2ms`` of 636 mV). The stretch rows stay open until the blanking follows the
+ignored, E1 runs on and VO ends at the rail. The tt sweep at 2 MS/s reads the points at dC = +150 fF and
+above at 1.8 V (``inl_2ms`` of 849 mV in the sign-off run). The stretch rows stay open until the blanking follows the
 ramp rate, for example from a current-starved delay biased from IBIAS.
 
 Sweep deviation pattern
@@ -140,3 +140,17 @@ A 3-point conversion at tt moved by 0.9 mV at 0 fF and 1.5 mV at +200 fF between
 tolerance and ``reltol=1e-4``, at 2.8 times the CPU time. The sweep decks, which the INL row reads,
 run at ``reltol=1e-4``. The channel decks keep the default to fit the 20-sample mismatch run into
 the CI time, so their offsets carry up to about 1 mV of numerical error.
+
+Stop flip-flop changing state with no clock at fast
+---------------------------------------------------
+
+Even on the sparse solver the fast corner loses single conversions. In the fast channel run the
+conversion at -200 fF held 1.354 V instead of 1.254 V, and in the fast sweep the point at +175 fF
+held 0.492 V instead of about 0.385 V. In both, the stop flip-flop's Q went from 0 to 1.66 V (then
+2.06 V, above the rail) in one 0.26 ns step at the moment DET began to rise, while its clock (the
+inverted DET) stayed at 1.98 V and its D input was low. S then opened at the coarse crossing. No
+circuit path allows that, and the same conversions pass in shorter decks at the same corner, so we
+take it as the simulator settling the flip-flop in its other state. A tighter tolerance
+(``reltol=1e-4`` in the sweep) did not prevent it. The next step is to try ``method=gear`` on a
+short deck that reproduces it, and a ramp controller built from NAND latches instead of the kit's
+``dfrtp_1``. Until then the fast rows that read these conversions stay on the pending list.

@@ -49,7 +49,39 @@ comparator's majority of three votes per bit.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/gonda.toml` of this revision (schematic netlists
+with junction areas and estimated wire loads, kit models, ngspice). No layout is drawn yet, so no
+figure is from an extracted layout, and the real-number model is not built yet. Corners: tt (tt,
+1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| full-scale error, whole channel (function) | <= 10 mV | 0.89 mV | 0.69 mV | 100.1 mV, missed | schematic, bench `channel` |
+| gain error, 17 points | <= 1.5 % | 0.037 % | 0.036 % | 3.25 %, missed | schematic, bench `sweep` |
+| INL, 17 points | <= 1.5 mV | 0.076 mV | 0.018 mV | 87.1 mV, missed | schematic, bench `sweep` |
+| offset after calibration | <= 2 mV | 0.68 mV | 0.62 mV | 1.65 mV | schematic, bench `channel` |
+| offset before calibration (printed only) | none | 15.6 mV | 14.8 mV | 16.8 mV | schematic, bench `channel` |
+| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.01 mV | | schematic, bench `channel` |
+| calibration time | <= 40 clocks | 30 | 30 | 30 | schematic with RTL, bench `channel` |
+| output noise (estimate from .noise) | <= 700 uV rms | 356 uV | 269 uV | 488 uV | schematic, bench `noise` |
+| supply current | <= 500 uA | 202 uA | | | schematic, bench `channel` |
+| comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | | | schematic, bench `comp` |
+| model agreement | <= 1 mV | not built | | | |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
+| flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.59 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
+| INL at 2 MS/s (stretch) | <= 1.5 mV | 849 mV, missed | | | schematic, bench `sweep_2ms` |
+| offset at 2 MS/s (stretch) | <= 2 mV | no value | | | schematic, bench `channel_2ms` |
+
+The fast corner loses single conversions: the ramp controller's stop flip-flop is settled in its
+wrong state by the simulator at the coarse crossing, and S opens there. The design log describes it,
+and `signoff/pending` lists every row that is not met, with its figure. Block budgets (detector
+delay, noise and headroom, sampling-switch error, clock phases, blanking, ramp times) are rows of
+`signoff/gonda.toml` too, and all but the fast E2 time are met.
+
+![Sweep at tt](doc/sweep_tt.png)
+
+The plot comes from the tt sweep of that sign-off run, drawn by `python3 -m measure.plot` (the last
+step of `make channel`).
 
 ## Sign-off
 
