@@ -1,8 +1,18 @@
 Design log
 ==========
 
-Each entry is a design failure met while building the channel, with its cause and the fix. Figures
-are from schematic simulations (ngspice, kit models) unless an entry says otherwise.
+Each entry is a design failure met while building the channel, with its cause and the fix. Every
+figure is from a schematic simulation in ngspice with the kit's models. Figures of the whole channel
+come from ``signoff sim`` runs of the ``channel`` and ``sweep`` benches, or from the sign-off run where
+an entry says so. A "3-point check" is a copy of the sweep deck cut to -200, 0 and +200 fF, which is
+not kept in the project.
+
+Port lists
+----------
+
+Two blocks differ from the first port list. ``sampnet`` has a VH port, because CL sits on VH.
+``trimdac`` has no PH1 port: its plates move only on PH2 edges, so no plate moves at the end of PH1
+while the X reset is opening.
 
 Ramp controller outputs shorted to their own drivers
 ----------------------------------------------------
@@ -151,6 +161,8 @@ held 0.492 V instead of about 0.385 V. In both, the stop flip-flop's Q went from
 inverted DET) stayed at 1.98 V and its D input was low. S then opened at the coarse crossing. No
 circuit path allows that, and the same conversions pass in shorter decks at the same corner, so we
 take it as the simulator settling the flip-flop in its other state. A tighter tolerance
-(``reltol=1e-4`` in the sweep) did not prevent it. The next step is to try ``method=gear`` on a
-short deck that reproduces it, and a ramp controller built from NAND latches instead of the kit's
-``dfrtp_1``. Until then the fast rows that read these conversions stay on the pending list.
+(``reltol=1e-4`` in the sweep) did not prevent it. The fast channel deck cut at 32.05 us, rerun with
+``method=gear``, converts the same -200 fF point correctly (1.2536 V, S opening on the fine DET
+fall). The decks move to gear integration in the next revision, once a whole sign-off run has
+confirmed it at every corner. Until then the fast rows that read these conversions stay on the
+pending list.

@@ -46,7 +46,8 @@ finding, the fix that the design carries, and the bench or run that covers it.
      - serious
      - STROBE comes from an RC delay about 30 ns into PH1, the non-overlap and ramp windows also
        use RC delays, and the channel deck ends after calibration and three conversions.
-     - The time of the tt ``channel`` run, recorded in the design log against the 5-minute budget.
+     - The time of the tt ``channel`` run, recorded in the design log against the 5-minute budget
+       (11 min 49 s, so the budget is missed and stays on the pending list).
    * - R5
      - The model and the transistors each end calibration within a step of their own offset, so a
        0.5 mV model error moves the model's code by one in about a quarter of the corners and the
@@ -94,4 +95,6 @@ finding, the fix that the design carries, and the bench or run that covers it.
      - The offset budget must carry vote noise at a stated confidence, with the other terms
        tightened to keep 2 mV. The check runs on the noisy model over many seeds with each
        corner's parameters.
-     - Not built yet: the noisy model run is on the pending list.
+     - Row ``vote_noise`` (bench ``logic``, 200 seeded calibrations of the RTL with 0.57 mV rms on
+       every vote, limit 1.4 mV). It reads 1.57 mV, so the case holds and the row is open. The
+       per-corner run on the noisy model waits for the model.
