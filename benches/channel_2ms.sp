@@ -3,6 +3,9 @@ Gonda whole channel at 2 MS/s: reset, start-up calibration, then -200, 0 and +20
 .include ../cells/afe.spice
 .include ../cells/core.spice
 
+* KLU factors this deck about a fifth faster at the same held outputs (design log).
+.options klu
+
 * SUPPLY AND BENCH LEVELS
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5
@@ -75,7 +78,8 @@ xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim
 
 .control
 set num_threads=1
-save v(vdd) v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(done) v(xafe.e1) v(xafe.e2) v(xafe.s) v(xafe.ph2) vsup#branch
+save v(vdd) v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(done) v(xafe.e1) v(xafe.e2) v(xafe.s) v(xafe.ph2)
++ v(xafe.xramp.blank_done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vsup#branch
 tran 10n 17.03u 0 1n
 meas tran vdd_v find v(vdd) at=0.45u
 let half = vdd_v/2
@@ -85,6 +89,18 @@ meas tran done_rise_s when v(done)=half rise=1
 meas tran vh_before find v(vh) at=1.9975u
 let rst_release_s = 0.1505e-6
 let clk_period_s = 0.5u
+let first_conversion_s = 15.525e-6
+
+* final trim code
+let final_code = 0
+let weight = 64
+foreach bit 6 5 4 3 2 1 0
+  meas tran trim_bit_$bit find v(trim$bit) at=15.45u
+  if trim_bit_$bit > half
+    let final_code = final_code + weight
+  end
+  let weight = weight/2
+end
 
 * conversions at 15.5, 16 and 16.5 us
 meas tran conv_vh_1 find v(vh) at=15.9975u
@@ -101,25 +117,31 @@ meas tran e1_off_1 when v(xafe.e1)=half fall=1 from=15.75u
 meas tran e2_off_1 when v(xafe.e2)=half fall=1 from=15.75u
 meas tran s_off_1 when v(xafe.s)=half fall=1 from=15.75u
 meas tran ph2_off_1 when v(xafe.ph2)=half fall=1 from=15.75u
+meas tran blank_1 when v(xafe.xramp.blank_done)=half rise=1 from=15.75u
 meas tran e1_on_2 when v(xafe.e1)=half rise=1 from=16.25u
 meas tran e1_off_2 when v(xafe.e1)=half fall=1 from=16.25u
 meas tran e2_off_2 when v(xafe.e2)=half fall=1 from=16.25u
 meas tran s_off_2 when v(xafe.s)=half fall=1 from=16.25u
 meas tran ph2_off_2 when v(xafe.ph2)=half fall=1 from=16.25u
+meas tran blank_2 when v(xafe.xramp.blank_done)=half rise=1 from=16.25u
 meas tran e1_on_3 when v(xafe.e1)=half rise=1 from=16.75u
 meas tran e1_off_3 when v(xafe.e1)=half fall=1 from=16.75u
 meas tran e2_off_3 when v(xafe.e2)=half fall=1 from=16.75u
 meas tran s_off_3 when v(xafe.s)=half fall=1 from=16.75u
 meas tran ph2_off_3 when v(xafe.ph2)=half fall=1 from=16.75u
+meas tran blank_3 when v(xafe.xramp.blank_done)=half rise=1 from=16.75u
 let e1_ns_1 = (e1_off_1 - e1_on_1)*1e9
 let e2_ns_1 = (e2_off_1 - e1_off_1)*1e9
 let slack_ns_1 = (ph2_off_1 - s_off_1)*1e9
+let blank_margin_ns_1 = (e1_off_1 - blank_1)*1e9
 let e1_ns_2 = (e1_off_2 - e1_on_2)*1e9
 let e2_ns_2 = (e2_off_2 - e1_off_2)*1e9
 let slack_ns_2 = (ph2_off_2 - s_off_2)*1e9
+let blank_margin_ns_2 = (e1_off_2 - blank_2)*1e9
 let e1_ns_3 = (e1_off_3 - e1_on_3)*1e9
 let e2_ns_3 = (e2_off_3 - e1_off_3)*1e9
 let slack_ns_3 = (ph2_off_3 - s_off_3)*1e9
+let blank_margin_ns_3 = (e1_off_3 - blank_3)*1e9
 
 * supply
 meas tran idd_avg_a avg vsup#branch from=15.5u to=17u
@@ -131,7 +153,7 @@ meas tran vexh_v find v(vexh) at=16.95u
 meas tran vexl_v find v(vexl) at=16.95u
 let vexc_v = vexh_v - vexl_v
 
-print rst_release_s clk_period_s conv_dc_ff_1 conv_dc_ff_2 conv_dc_ff_3 e1_ns_1 e2_ns_1 slack_ns_1 e1_ns_2 e2_ns_2 slack_ns_2 e1_ns_3 e2_ns_3 slack_ns_3 cf_f vexc_v
+print rst_release_s clk_period_s first_conversion_s final_code conv_dc_ff_1 conv_dc_ff_2 conv_dc_ff_3 e1_ns_1 e2_ns_1 slack_ns_1 blank_margin_ns_1 e1_ns_2 e2_ns_2 slack_ns_2 blank_margin_ns_2 e1_ns_3 e2_ns_3 slack_ns_3 blank_margin_ns_3 cf_f vexc_v
 echo "bench_complete = 1"
 .endc
 .end

@@ -68,9 +68,8 @@ vvcm_b vcm_b 0 0.8
 vvexh_b vexh_b 0 1.3
 vvexl_b vexl_b 0 0.3
 xsamp_b x_b vo_b vh_b vcm_b exp_b exn_b vexh_b vexl_b 0 vdd vdd 0 0 vdd 0 sampnet
-xisrc_b vo_b 0 vdd 0 vdd 0 vbn_b vbnc_b vbp_b vbpc_b vdd 0 isrc
-xssw_b vo_b vh_b vdd 0 vdd 0 ssw
-cwvo_b vo_b 0 15f
+xcore_b x_zcd_b vcm_b vo_b vh_b det_b 0 0 vdd 0 vdd vdd 0 vbn_b vbnc_b vbp_b vbpc_b vbz_b vdd 0 core
+rzcd_b x_zcd_b vcm_b 1g noisy=0
 cwvh_b vh_b 0 10f
 csp_b x_b vexl_b 2p
 csn_b x_b vexh_b 2p
@@ -83,7 +82,7 @@ iprobe_b 0 vo_b dc 0 ac 1 $ VO capacitance for the I2 term
 * The boost capacitor loses its charge in an operating point, so its top plate is held at
 * VO + VDD through a noiseless 10 Mohm, as it would sit a few ns after S rises.
 vboost_b boost_b 0 {0.8+vdd}
-rboost_b boost_b xssw_b.top 10meg noisy=0
+rboost_b boost_b xcore_b.xssw.top 10meg noisy=0
 
 * DETECTOR
 * X is driven through a noiseless 1 kohm and carries replicas of its real capacitance.
@@ -99,7 +98,9 @@ csn_d x_d 0 2p
 xcfrep_d x_d 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xtrimrep_d x_d 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=129
 cwx_d x_d 0 40f
-xzcd_d x_d vcm_d det_d vbz_d vdd 0 zcd
+xcore_d x_d vcm_d vo_d vh_d det_d 0 0 vdd 0 vdd 0 vdd vbn_d vbnc_d vbp_d vbpc_d vbz_d vdd 0 core
+rvo_d vo_d vcm_d 10meg noisy=0
+rvh_d vh_d vcm_d 10meg noisy=0
 xdetload_d det_d 0 0 vdd vdd det_b_d sky130_fd_sc_hd__inv_1
 cwdet_d det_d 0 5f
 
@@ -138,7 +139,10 @@ ibias_i vdd ibias_i 10u
 xbias_i ibias_i vbn_i vbnc_i vbp_i vbpc_i vbz_i vbc_i vdd 0 bias
 vvo_i vo_src_i 0 dc 0.8 ac 1
 rsense_i vo_src_i vo_i 1k noisy=0
-xisrc_i vo_i 0 vdd vdd 0 0 vbn_i vbnc_i vbp_i vbpc_i vdd 0 isrc
+vvcm_i vcm_i 0 0.8
+xcore_i x_zcd_i vcm_i vo_i vh_i det_i 0 0 vdd vdd 0 0 vdd vbn_i vbnc_i vbp_i vbpc_i vbz_i vdd 0 core
+rzcd_i x_zcd_i vcm_i 1g noisy=0
+rvh_i vh_i vcm_i 1g noisy=0
 
 * CF REPLICA
 vcf cf_top 0 dc 0 ac 1
@@ -159,7 +163,7 @@ let cx_f = cx_over_cf*cf_f
 let beta = 1/cx_over_cf
 let vo_probe = v(vo_b)
 let cvo_f = 1/(two_pi_f*abs(vo_probe[60]))
-let det_gain = abs((v(xzcd_d.o4p) - v(xzcd_d.o4m))/v(x_d))
+let det_gain = abs((v(xcore_d.xzcd.o4p) - v(xcore_d.xzcd.o4m))/v(x_d))
 let det_gain_dc = det_gain[0]
 let det_weight = (det_gain/det_gain_dc)^2
 set cf_f = "$&cf_f"
@@ -190,7 +194,7 @@ set term_cl_uv = "$&term_cl_uv"
 
 * DETECTOR
 * Integrated at the fourth stage output and divided by the gain from X at 1 kHz.
-noise v(xzcd_d.o4p, xzcd_d.o4m) vx_d dec 20 1k 100g
+noise v(xcore_d.xzcd.o4p, xcore_d.xzcd.o4m) vx_d dec 20 1k 100g
 let det_in_uv = 1e6*onoise_total/$det_gain_dc
 let term_detector_uv = det_in_uv*$cx_over_cf
 set det_in_uv = "$&det_in_uv"

@@ -36,7 +36,7 @@ csb sb 0 15f
 .control
 set num_threads=1
 save v(ph1) v(ph2) v(strobe) v(p) v(e1) v(e2) v(s) v(det) v(xramp.blank_done) v(vdd)
-tran 0.05n 2u
+tran 0.05n 2.6u
 meas tran vdd_v find v(vdd) at=0.1u
 let half = vdd_v/2
 
@@ -60,16 +60,22 @@ meas tran e1_rise when v(e1)=half rise=1 from=1.4u
 meas tran e1_fall when v(e1)=half fall=1 from=1.4u
 meas tran blank_rise when v(xramp.blank_done)=half rise=1 from=1.4u
 meas tran det_fall when v(det)=half fall=1 from=1.7u
+meas tran det_coarse when v(det)=half rise=1 from=1.6u
+meas tran ph2_end when v(ph2)=half fall=1 from=1.9u
+meas tran ph2_next when v(ph2)=half rise=1 from=ph2_end
+meas tran s_outside_ph2_v max v(s) from=ph2_end to=ph2_next
+let s_outside_ph2_mv = s_outside_ph2_v*1e3
 let preset_ns = (p_fall - p_rise)*1e9
 let s_after_preset_ns = (s_rise - p_rise)*1e9
 let blank_ns = (blank_rise - e1_rise)*1e9
 let e1_ns = (e1_fall - e1_rise)*1e9
 let det_to_s_ns = (s_fall - det_fall)*1e9
+let e1_after_crossing_ns = (e1_fall - det_coarse)*1e9
 let false_rise_ignored = 0
 if e1_fall > 1.64e-6
   let false_rise_ignored = 1
 end
-print nonoverlap_ns strobe_ns preset_ns s_after_preset_ns blank_ns e1_ns det_to_s_ns false_rise_ignored
+print nonoverlap_ns strobe_ns preset_ns s_after_preset_ns blank_ns e1_ns det_to_s_ns e1_after_crossing_ns false_rise_ignored s_outside_ph2_mv
 echo "bench_complete = 1"
 .endc
 .end

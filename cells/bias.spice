@@ -1,23 +1,23 @@
 .subckt bias IBIAS VBN VBNC VBP VBPC VBZ VBC VDD VSS
 
 * REFERENCE
-xmref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, 1.25 uA/um: the density every tail copies
+xmref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 10 uA, 1.25 uA/um: the density every tail copies
 xcref IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bench lead and mirror kick filtering
 
 * PMOS SIDE
-xmnp vbp_ref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA into the PMOS diode
-xmpd vbp_ref vbp_ref VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA/um at L=1: I1 copies it 3.6 times
+xmnp vbp_ref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 5 uA into the PMOS diode
+xmpd vbp_ref vbp_ref VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 0.5 uA/um at L=1: I1 copies it 3.6 times
 xrbp vbp_ref VBP VSS sky130_fd_pr__res_high_po_0p35 l=20 $ VBP filter with the gate load
 xcbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * NMOS CASCODE BIAS
-xmpc1 vbnc_ref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA
-xmnc1 vbnc_ref vbnc_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four times the density: VGS plus about one overdrive
+xmpc1 vbnc_ref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 2.5 uA
+xmnc1 vbnc_ref vbnc_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ four times the density: VGS plus about one overdrive
 xrbnc vbnc_ref VBNC VSS sky130_fd_pr__res_high_po_0p35 l=20
 
 * PMOS CASCODE BIAS
-xmnc2 vbpc_ref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA
-xmpc2 vbpc_ref vbpc_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about four times the density of the I1 diode
+xmnc2 vbpc_ref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 2.5 uA
+xmpc2 vbpc_ref vbpc_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ about four times the density of the I1 diode
 xrbpc vbpc_ref VBPC VSS sky130_fd_pr__res_high_po_0p35 l=20
 xcbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 

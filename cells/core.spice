@@ -2,11 +2,4 @@
 xzcd X VCM DET VBZ VDD VSS zcd
 xisrc VO E1 E1B E2 E2B P VBN VBNC VBP VBPC VDD VSS isrc
 xssw VO VH S SB VDD VSS ssw
-
-* ESTIMATED WIRING
-* Until the core is drawn, each net that leaves a block carries 2 fF per 10 um of an assumed route.
-cwvo VO VSS 15f
-cwdet DET VSS 5f
-cws S VSS 5f
-cwsb SB VSS 5f
 .ends

@@ -24,14 +24,16 @@ xsd PH2 VSS VSS VDD VDD ph2_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ S closes aft
 * CROSSINGS
 xcoarse DET blank_done PH2 VSS VSS VDD VDD coarse sky130_fd_sc_hd__dfrtp_1
 xdetb DET VSS VSS VDD VDD det_b sky130_fd_sc_hd__inv_1
-xstop det_b coarse PH2 VSS VSS VDD VDD stop sky130_fd_sc_hd__dfrtp_1
+xstop det_b coarse ph2_late VSS VSS VDD VDD stop sky130_fd_sc_hd__dfrtp_1
 
 * RAMPS
 xe1 ph2_b preset_done_b coarse VSS VSS VDD VDD e1_raw sky130_fd_sc_hd__nor3_1
 xcb coarse VSS VSS VDD VDD coarse_b sky130_fd_sc_hd__inv_1
 xe2 coarse_b stop VSS VSS VDD VDD e2_raw sky130_fd_sc_hd__nor2_1
 xsb ph2_late VSS VSS VDD VDD ph2_late_b sky130_fd_sc_hd__inv_1
-xs ph2_late_b stop VSS VSS VDD VDD s_raw sky130_fd_sc_hd__nor2_1
+* S is gated by PH2 itself and stop is cleared only by the delayed phase, so S is low before stop
+* falls. Cleared from PH2, stop lost the race to ph2_late and S pulsed for 0.15 ns at every PH2 fall.
+xs ph2_late_b stop ph2_b VSS VSS VDD VDD s_raw sky130_fd_sc_hd__nor3_1
 
 * DRIVERS
 xop preset VSS VSS VDD VDD P sky130_fd_sc_hd__buf_2

@@ -60,8 +60,8 @@ Kit flip-flops resolving the wrong way at large steps
 
 With a 10 ns maximum step the ramp controller's flip-flops sometimes settled in the wrong state when
 a DET edge fell inside a long step. S then opened on a DET rise and VO ran to the rail in that
-conversion. The channel and sweep decks now limit the step to 1 ns. This is the main cost of the
-channel run.
+conversion. The first channel decks limited the step to 1 ns. The integration settings below
+replace that limit.
 
 Plates stepping during the preset
 ---------------------------------
@@ -140,16 +140,17 @@ KLU solutions that flip a latch
 With ``.options klu`` the fast channel run lost its calibration (17.7 mV of offset after it). In
 two conversions the ramp controller's stop flip-flop changed state 0.3 ns into a DET rise with no
 clock edge and its D input low, so S opened at the coarse crossing and VH held 0.889 V. The same
-deck on the default sparse solver converts every cycle correctly. No deck uses KLU now, at about a
-quarter more run time.
+deck on the default sparse solver converted every cycle correctly. The decks then ran without KLU
+until the move to gear at reltol = 1e-4 (below), where KLU flipped no latch.
 
 Simulator tolerance and the held output
 ---------------------------------------
 
 A 3-point conversion at tt moved by 0.9 mV at 0 fF and 1.5 mV at +200 fF between the default
 tolerance and ``reltol=1e-4``, at 2.8 times the CPU time. The sweep decks, which the INL row reads,
-run at ``reltol=1e-4``. The channel decks keep the default to fit the 20-sample mismatch run into
-the CI time, so their offsets carry up to about 1 mV of numerical error.
+run at ``reltol=1e-4``. The channel decks kept the default to fit the 20-sample mismatch run into
+the CI time, so their offsets carried up to about 1 mV of numerical error, until every deck moved
+to the settings below.
 
 Stop flip-flop changing state with no clock at fast
 ---------------------------------------------------
@@ -163,6 +164,127 @@ circuit path allows that, and the same conversions pass in shorter decks at the 
 take it as the simulator settling the flip-flop in its other state. A tighter tolerance
 (``reltol=1e-4`` in the sweep) did not prevent it. The fast channel deck cut at 32.05 us, rerun with
 ``method=gear``, converts the same -200 fF point correctly (1.2536 V, S opening on the fine DET
-fall). The decks move to gear integration in the next revision, once a whole sign-off run has
-confirmed it at every corner. Until then the fast rows that read these conversions stay on the
-pending list.
+fall). Gear without a step limit at the default tolerance still lost conversions in the three-point
+deck at every corner, so the decks now run gear at reltol = 1e-4 (below).
+
+Sampling switch overstress
+--------------------------
+
+The gate pull-down of ``ssw`` had the SB device on the boosted node and the VDD-gated device below
+it, so the SB device saw 3.22 V at fast. The two are swapped. The ssw bench now runs each window as
+a conversion does (preset to ground, S closes, a coarse ramp past the level, the fine fall through
+it) and prints the largest |Vgs|, |Vgd| and |Vds| of every device. The swap alone left 2.06 V at
+slow on the VDD-gated device, because its drain reaches VO + VDD while its source stops a threshold
+below VDD. That device is now a thick-oxide nfet_g5v0d10v5 (2.49 V at most, held to 5 V).
+
+The 1.8 V devices still exceed the supply by 0.04 to 0.12 V for a few hundred ps at the S edges.
+The bottom plate floated while the lift charged the gate at turn-on and fell 0.32 V below ground
+at slow, pulling the control node with it. An S-gated device from the bottom plate to VO (xmbs)
+halves that. Tried on the fast bench without a lasting cure (device maximum against 1.98 V): a
+330 fF boost capacitor (2.06 V), a 2 um xmin (2.03 V), 1 ns S edges in the bench (2.01 V), a 0.42 um
+gate pull-down (2.03 V) and a bottom pull-down delayed by two inverters (2.06 V). The
+``ssw_stress`` row stays on the pending list with its figure.
+
+S pulse at the end of PH2
+-------------------------
+
+S was ph2_late and not stop, with stop cleared by PH2. At every PH2 fall the reset beat the delayed
+phase and S pulsed for 0.15 ns. S is now also gated by PH2 itself and stop is cleared from ph2_late,
+so S falls with PH2 before stop can clear. The timing bench reads 0.02 to 0.06 mV on S between PH2's
+fall and the next rise.
+
+Integration settings and the held output
+----------------------------------------
+
+We compared settings on the ``core`` deck (three conversions at a fixed code, schematic) against a
+reference at gear, reltol = 1e-6, vntol = 1e-8, abstol = 1e-14 and a 0.1 ns step. These are the
+largest differences of the three held outputs from the reference, with the CPU time of each run
+while five to eight runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - tt
+     - slow
+     - fast
+     - CPU time
+   * - trapezoidal, default tolerance, 1 ns step (first channel)
+     - 1.4 mV
+     - 1.5 mV
+     - 0.74 mV
+     - 55 to 59 s
+   * - gear, default tolerance, 10 ns step
+     - 95 mV, a lost conversion
+     - 460 mV, a lost conversion
+     - 114 mV, a lost conversion
+     - 43 to 48 s
+   * - gear, reltol = 3e-4
+     - 0.18 mV
+     - 0.02 mV
+     - 0.18 mV
+     - 51 to 57 s
+   * - gear, reltol = 2e-4
+     - 0.04 mV
+     - 0.03 mV
+     - 0.13 mV
+     - 55 to 63 s
+   * - gear, reltol = 1e-4
+     - 0.03 mV
+     - 0.03 mV
+     - 0.04 mV
+     - 80 to 89 s
+   * - gear, reltol = 1e-4, KLU
+     - 0.03 mV
+     - 0.02 mV
+     - 0.03 mV
+     - 65 to 69 s
+
+Every configuration now runs gear at reltol = 1e-4, and the channel deck adds KLU. With these
+settings the channel converted every point at tt, slow and fast, in runs with the schematic core
+and with the extracted one. KLU had flipped a latch under trapezoidal integration at the default
+tolerance (below), and did not at these settings.
+
+Early decision of a calibration step
+------------------------------------
+
+A step now ends when its first two votes agree, because the majority of three is then decided. A
+calibration takes 23 clocks instead of 30 in the channel runs, and the logic bench's worst case is
+24. The channel deck's conversions moved from 31 to 26 us and the deck from 34.05 to 29.05 us.
+The measurement fails if DONE rises after the first conversion has started.
+
+A second look at the final code
+-------------------------------
+
+To cut vote noise we tried a neighbour check after the search: the final code was voted on again,
+then the code above it, each with a majority of three. In the logic bench's 200 noisy calibrations
+the worst residual grew from 1.27 / 1.27 / 1.62 mV to 1.40 / 1.57 / 1.90 mV with the slow, tt and
+fast vote noise. A recheck is a fresh decision with the same error rate, so it undoes as many right
+decisions as it mends. The check was removed.
+
+Finger widths in the drawn core
+-------------------------------
+
+The first layout drew the detector's tails as w = 4 fingers and the I2 cascode as two w = 1.2
+fingers. LVS merges parallel devices, so it passed, but with the core extracted the channel's
+offset before calibration moved from -15 to -28 mV and its gain error from 0.02 to 0.39 percent at
+tt (``core`` deck). Every finger of 5 um or less is now drawn at the schematic's own width.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench (zcd, zcd_op, ssw, timing, comp, comp_noise, and
+the three-conversion ``core`` deck for isrc, bias, sampnet and the trim array) at ff with 1.6 V
+and 85 C, ss with 1.98 V and -20 C, ss with low R and C, ff with high R and C, and tt at -20 and
+85 C. Every block works there, and the three-conversion gain error stays under 0.48 percent. Two
+block budgets are missed, and both stand on the pending list:
+
+- The blanking RC gives 24.4 ns at ss with low R and C, against the 35 ns that the preset's false
+  crossing needs at slow. The RC follows the resistor and capacitor corners while the detector
+  follows the devices, so a crossed corner separates them.
+- At ss, 1.98 V and -20 C the sampling switch's held error bends by 0.53 mV over the output range
+  against 0.5 mV.
+
+The detector's delay at ff with high R and C is 12.3 ns, inside the 20 ns budget of the corners
+other than tt. The switch's device voltages exceed the supply at every crossed corner as they do at
+the three locked ones (``ssw_stress``).

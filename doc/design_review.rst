@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand
 from the kit's models and cell data, and reported only faults that a failing case showed. A second
-set of cases came later from a reading of the plan and the specification. The table keeps every
-finding, the fix that the design carries, and the bench or run that covers it.
+set of cases came later from a reading of the plan and the specification. The first channel on
+transistors was then read as a designer would (cases C1 to C11), and the revised plan once more
+(A1 to A3). The table keeps every finding, the fix that the design carries, and the bench or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +49,7 @@ finding, the fix that the design carries, and the bench or run that covers it.
      - STROBE comes from an RC delay about 30 ns into PH1, the non-overlap and ramp windows also
        use RC delays, and the channel deck ends after calibration and three conversions.
      - The time of the tt ``channel`` run, recorded in the design log against the 5-minute budget
-       (11 min 49 s, so the budget is missed and stays on the pending list).
+       (missed, so it stays on the pending list, see C6).
    * - R5
      - The model and the transistors each end calibration within a step of their own offset, so a
        0.5 mV model error moves the model's code by one in about a quarter of the corners and the
@@ -95,6 +97,116 @@ finding, the fix that the design carries, and the bench or run that covers it.
      - The offset budget must carry vote noise at a stated confidence, with the other terms
        tightened to keep 2 mV. The check runs on the noisy model over many seeds with each
        corner's parameters.
-     - Row ``vote_noise`` (bench ``logic``, 200 seeded calibrations of the RTL with 0.57 mV rms on
-       every vote, limit 1.4 mV). It reads 1.57 mV, so the case holds and the row is open. The
-       per-corner run on the noisy model waits for the model.
+     - Row ``vote_noise`` (bench ``logic``, 200 seeded calibrations of the RTL at each corner's
+       vote noise, limit 1.4 mV). It is met at slow and tt and missed at fast, where it stands on
+       the pending list. The per-corner run on the noisy model waits for the model.
+   * - C1
+     - In ``ssw`` the SB-gated pull-down sat on the boosted gate and the VDD-gated device below it,
+       so the SB device saw 3.22 V at fast.
+     - serious
+     - The VDD-gated device sits on the boosted node and is thick-oxide (nfet_g5v0d10v5), because
+       its drain reaches VO + VDD while its source stops a threshold below VDD (2.1 V at slow). An
+       S-gated device holds the bottom plate to VO while the gate is lifted.
+     - Bench ``ssw`` at every corner: rows ``ssw_stress`` (every 1.8 V device within the corner's
+       supply), ``ssw_thick_stress`` (5 V) and ``ssw_bulk``. ``ssw_stress`` is still missed by
+       0.04 to 0.12 V at the S edges and stands on the pending list. The crossed run adds ss at
+       1.98 V and -20 C.
+   * - C2
+     - S was ph2_late and not stop, so stop's reset beat the delayed phase and S pulsed for
+       0.15 ns at every PH2 fall (VH moved 0.48 mV at tt).
+     - serious
+     - S is also gated by PH2, and stop is cleared from ph2_late, so S falls with PH2.
+     - Row ``s_outside_ph2`` (bench ``timing``, highest level of S between PH2's fall and its next
+       rise, at most 100 mV) at every corner.
+   * - C3
+     - No row read ``sweep.alt_error_mv``, and ``false_rise_ignored`` also passes a blanking that
+       hides the real crossing.
+     - serious
+     - Rows on the alternating conversions and on where E1 ends.
+     - Rows ``alt_error`` (bench ``sweep``, at most 1.5 mV), ``e1_end`` (bench ``timing``, E1 ends
+       at most 3 ns after the real coarse DET rise) and ``blanking_margin`` (bench ``channel``, the
+       blanking ends at least 5 ns before E1 at +200 fF) at every corner.
+   * - C4
+     - The channel decks ran at the default tolerance, which moved single held outputs by up to
+       1.5 mV, about as much as the calibrated offset at fast.
+     - serious
+     - Gear at reltol = 1e-4 in every configuration. On three conversions per corner it stays
+       within 0.04 mV of a run at reltol = 1e-6 with a 0.1 ns step.
+     - The comparison of settings in the design log, and the split of the calibrated offset into
+       trip point, quantisation, mode difference and rest (``make offset-split``,
+       ``doc/offset_split.txt``), with the ``offset`` and ``mismatch`` rows at these settings.
+   * - C5
+     - At fast the stop flip-flop settled the wrong way at the coarse DET rise and S opened there
+       (100 mV off in the channel, one sweep point lost).
+     - serious
+     - The integration settings of C4. No real double edge on DET was found.
+     - Rows ``function``, ``gain_error``, ``inl`` and ``e2_time`` at every corner.
+   * - C6
+     - A channel run took 12 minutes and the sign-off run an hour, most of it the 20 mismatch
+       samples at slow.
+     - serious
+     - A calibration step ends when its first two votes agree (23 clocks instead of 30), the
+       channel deck is 5 us shorter and has no step cap, and KLU factors the channel and sweep
+       decks.
+     - The profile and the time of every bench at every corner in the design log. The channel run
+       is still over its 5 minutes and the sign-off run over its 200 core-minutes, so both stand on
+       the pending list.
+   * - C7
+     - The comparator's offset was sampled at tt only, where its sigma is smallest.
+     - minor
+     - None needed in the circuit.
+     - Row ``comp_offset_corners`` (30 samples, sigma at most 0.6 mV) at slow and fast.
+   * - C8
+     - The blanking is a fixed RC while the earliest crossing scales with I1, so a high bench
+       current or the 2 MS/s mode eats the margin.
+     - minor
+     - Not changed yet. The margin is measured on the channel's +200 fF conversion.
+     - Row ``blanking_margin`` at every corner. The crossed run and the 2 MS/s decks show where the
+       fixed RC fails (pending list).
+   * - C9
+     - Hand-typed junction perimeters disagreed between blocks.
+     - minor
+     - Every cell writes ad, as, pd and ps as expressions of its device's w.
+     - LVS of the core (its sizes still match) and every bench.
+   * - C10
+     - The excitation plates step back about 5 ns after PH2 falls, before PH1 closes the X reset,
+       so X swings by up to 0.27 V while floating.
+     - minor
+     - Kept. The charge is dropped in PH1 anyway, 0.27 V stays inside the detector's clamps and
+       the resets' ratings, and moving the return would need a second delay path in both sampnet
+       and the trim array.
+     - None.
+   * - C11
+     - With a 100 mV residual at fast, the comparator's AC-coupled latch inputs reach 2.5 V in the
+       first trim steps.
+     - minor
+     - Kept. The reset device's junction clamps the node and the latch pair's Vgs peaks at
+       1.92 V, inside the 1.98 V supply. It happens only while the residual is large.
+     - None.
+   * - A1
+     - A binary search tests each threshold once, so a recheck of the last step cannot mend a
+       wrong majority near a higher threshold.
+     - serious
+     - The vote noise must come down and the systematic terms shrink. A second look at the final
+       code was tried and made the worst residual larger (design log), so it was removed.
+     - Row ``vote_noise`` (bench ``logic``, 200 noisy calibrations at each corner's vote noise).
+       It is missed at fast and stands on the pending list.
+   * - A2
+     - A rule of no terminal pair above the supply fails every bootstrapped switch, because the
+       main switch's gate-to-bulk voltage is 2.44 V at tt.
+     - serious
+     - The rule is |Vgs|, |Vgd| and |Vds| within the supply, with bulk junctions reverse-biased.
+     - Rows ``ssw_stress``, ``ssw_thick_stress`` and ``ssw_bulk`` (bench ``ssw``, 0.05 ns step).
+   * - A3
+     - A model built from schematic block runs would be compared with the extracted core.
+     - serious
+     - Every run that sets a core figure instantiates ``core``. The noise bench's detector,
+       switch and I2 paths now do.
+     - Bench ``noise`` with the core extracted. The model's block runs come with the model.
+   * - X1
+     - Crossed corners: at ss with low R and C the blanking RC gives
+       24 ns against 35 ns, and at ss, 1.98 V, -20 C the sampling switch's held error bends by
+       0.53 mV against 0.5 mV.
+     - minor
+     - Not mended yet. A blanking that tracks the ramp current would cover the first.
+     - ``make crossed`` (``doc/crossed_corners.txt``), and the pending list.

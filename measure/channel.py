@@ -24,7 +24,7 @@ def calibration_clocks(period, release, done):
 
 
 def conversions(log):
-    fields = ["conv_dc_ff_", "conv_vh_", "e1_ns_", "e2_ns_", "slack_ns_"]
+    fields = ["conv_dc_ff_", "conv_vh_", "e1_ns_", "e2_ns_", "slack_ns_", "blank_margin_ns_"]
     series = {field: log.series(field) for field in fields}
     count = len(series["conv_dc_ff_"])
     if count == 0:
@@ -37,6 +37,10 @@ def conversions(log):
 
 def measure(log):
     period, release, done = log.many("clk_period_s", "rst_release_s", "done_rise_s")
+    first = log.get("first_conversion_s")
+    if done >= first:
+        raise LogError(f"done_rise_s ({done:g}) is not before first_conversion_s ({first:g}), "
+                       "so the conversions did not run at the calibrated code")
     vcm, cf, vexc, vh_before, idd = log.many("vcm_v", "cf_f", "vexc_v", "vh_before", "idd_avg_a")
     if cf <= 0:
         raise LogError(f"cf_f is {cf:g}, not a positive capacitance")
@@ -59,6 +63,7 @@ def measure(log):
     e1, _ = largest(series["e1_ns_"])
     e2, _ = largest(series["e2_ns_"])
     slack, _ = smallest(series["slack_ns_"])
+    blank_margin, _ = smallest(series["blank_margin_ns_"])
 
     return {
         "cal_clocks": calibration_clocks(period, release, done),
@@ -71,6 +76,7 @@ def measure(log):
         "e1_ns": e1,
         "e2_ns": e2,
         "ph2_slack_ns": slack,
+        "blank_margin_ns": blank_margin,
     }
 
 

@@ -8,8 +8,12 @@ module gonda_cal_tb;
     localparam int  TIMEOUT_CLOCKS = 80;
     localparam int  HOLD_CLOCKS    = 10;            // watched after done
     localparam real RESIDUAL_LIMIT = 1.0 + 1e-9;    // mV, half a trim step
-    localparam real NOISE_MV       = 0.57;          // rms on every vote
     localparam int  NOISY_SEEDS    = 200;
+
+    // Vote noise at slow, typical and fast (mV rms): the noise and comp_noise benches of the
+    // sign-off run, summed in power.
+    localparam int  CORNERS = 3;
+    real vote_noise_mv [CORNERS] = '{0.32, 0.40, 0.53};
     localparam int  REPORT_LIMIT   = 20;
 
     logic       clk   = 1'b0;
@@ -29,6 +33,7 @@ module gonda_cal_tb;
     int  failures       = 0;
     int  max_cal_clocks = 0;
     real noisy_worst_mv = 0.0;
+    real corner_worst_mv [CORNERS] = '{0.0, 0.0, 0.0};
 
     // Icarus 13 returns 1 for $isunknown of any concatenation, so the outputs are
     // passed through a variable first.
@@ -135,16 +140,23 @@ module gonda_cal_tb;
 
         // VOTE NOISE
         // Offsets are spread over the trim range by a fixed hash of the seed.
-        for (int seed = 1; seed <= NOISY_SEEDS; seed++) begin
-            draw = seed * 32'd2654435761;
-            offset_mv = -120.0 + 240.0 * real'(draw >> 8) / 16777216.0;
-            run_case(offset_mv, 0.0, NOISE_MV, seed, 0, residual_mv);
-            if (magnitude(residual_mv) > noisy_worst_mv) noisy_worst_mv = magnitude(residual_mv);
+        for (int corner = 0; corner < CORNERS; corner++) begin
+            for (int seed = 1; seed <= NOISY_SEEDS; seed++) begin
+                draw = seed * 32'd2654435761;
+                offset_mv = -120.0 + 240.0 * real'(draw >> 8) / 16777216.0;
+                run_case(offset_mv, 0.0, vote_noise_mv[corner], seed, 0, residual_mv);
+                if (magnitude(residual_mv) > corner_worst_mv[corner])
+                    corner_worst_mv[corner] = magnitude(residual_mv);
+            end
+            if (corner_worst_mv[corner] > noisy_worst_mv) noisy_worst_mv = corner_worst_mv[corner];
         end
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $display("max_cal_clocks = %0d", max_cal_clocks);
+        $display("noisy_worst_residual_slow_mv = %0.3f", corner_worst_mv[0]);
+        $display("noisy_worst_residual_tt_mv = %0.3f", corner_worst_mv[1]);
+        $display("noisy_worst_residual_fast_mv = %0.3f", corner_worst_mv[2]);
         $display("noisy_worst_residual_mv = %0.3f", noisy_worst_mv);
         $display("bench_complete = 1");
         $finish;

@@ -48,6 +48,7 @@ EXPECTED = {
     "e1_ns": 171.5,
     "e2_ns": 120.0,
     "ph2_slack_ns": 140.5,
+    "blank_margin_ns": 21.5,
 }
 
 
@@ -82,6 +83,13 @@ def test_calibration_clocks_round_up(span, clocks):
 def test_done_before_release_fails():
     with pytest.raises(LogError, match="not after"):
         channel.calibration_clocks(1e-6, 30e-6, 2e-6)
+
+
+@pytest.mark.parametrize("done", ["3.405000e-05", "3.600000e-05"])
+def test_calibration_after_first_conversion_fails(done):
+    text = set_value(good_text(), "done_rise_s", done)
+    with pytest.raises(LogError, match="first_conversion_s"):
+        channel.measure(SpiceLog(text))
 
 
 def test_no_zero_input_conversion_fails():
