@@ -73,7 +73,8 @@ xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim
 .control
 set num_threads=1
 save v(vh) v(vcm) v(vexh) v(vexl) i(vcf)
-tran 10n 23u
+* The 1 ns step limit stays: without it a sign-off run lost the +200 fF point at slow.
+tran 10n 23u 0 1n
 
 * POINTS
 meas tran vh_01 find v(vh) at=2.995u

@@ -288,3 +288,143 @@ block budgets are missed, and both stand on the pending list:
 The detector's delay at ff with high R and C is 12.3 ns, inside the 20 ns budget of the corners
 other than tt. The switch's device voltages exceed the supply at every crossed corner as they do at
 the three locked ones (``ssw_stress``).
+
+Run time with the drawn core
+----------------------------
+
+A profile (``rusage all``) of the tt channel deck with the core extracted, gear at reltol = 1e-4
+and KLU, run while two other channel runs shared the machine: 3348 circuit equations, 56,711
+accepted and 23,456 rejected time points (about 1950 accepted a microsecond), 281,832 Newton
+iterations and 795 s of analysis, of which 606 s loading devices (2.15 ms an iteration), 87 s
+factoring and 23 s solving. The time points bunch at the start of PH1 (clock edge, phases, resets),
+at STROBE and at the start of PH2 (preset, plates, ramps). The cost is device evaluations at those
+edges. Neither the step limit nor a higher gear order (maxord 3 and 4 gave the same iteration count
+on the three-conversion deck) moves it.
+
+Wall times of each run in the sign-off run of ``signoff/gonda.toml``, where eight simulations
+shared 8 cores (from the run folders' time stamps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Other runs
+   * - channel
+     - 14.9 min
+     - 15.0 min
+     - 13.2 min
+     - 20 mismatch samples at slow, 8.9 to 20.0 min, 298 min in all
+   * - sweep (no step limit)
+     - 6.9 min
+     - 6.1 min
+     - 6.4 min
+     -
+   * - timing
+     - 0.8 min
+     - 0.8 min
+     - 0.8 min
+     -
+   * - zcd_op
+     - 0.3 min
+     - 0.5 min
+     - 0.3 min
+     -
+   * - noise
+     - 0.2 min
+     - 0.2 min
+     - 0.2 min
+     -
+   * - comp
+     -
+     -
+     -
+     - 90 samples at about 8 s each, 11 min in all
+   * - ssw, zcd, zcd_noise, comp_noise
+     - under 0.1 min
+     - under 0.1 min
+     - under 0.1 min
+     -
+   * - sweep_2ms, channel_2ms
+     - 4.3 and 9.8 min
+     -
+     -
+     -
+
+The whole run took 55 min of wall time and 359 core-minutes (user time), against 30 minutes and
+200 core-minutes, and ``signoff/core.toml`` 1.5 min. The 20 mismatch samples are about three
+quarters of it. On a machine with 2 cores the run would need about three hours, over CI's two. Both figures stay on
+the pending list. Cutting them needs fewer device evaluations at the clock edges (the kit-cell
+phase generator and ramp controller), not other simulator settings.
+
+A sweep point lost without a step limit
+---------------------------------------
+
+In the sign-off run the slow sweep, run at gear and reltol = 1e-4 with no step limit, held 3.6 mV
+for +200 fF after +175 fF, so gain_error, inl and alt_error failed at slow. The same deck stopped at
+19.1 us converted the point correctly (0.4198 V), so the flip-flops settled differently with a
+slightly different step sequence. The sweep deck keeps its 1 ns step limit, and a ``signoff sim``
+of the sweep at the three corners then converted every point (INL 0.67, 0.52 and 0.61 mV). The
+channel deck has no step limit and converted every point in all 23 runs of the sign-off run.
+
+The extracted detector is slower
+--------------------------------
+
+With the core extracted the fine ramp E2 lasts 112 to 128 ns against 70 to 79 ns on the schematic,
+so the detector's delay at the fine slope is about 16 to 18 ns instead of 10 to 11.5 ns (E2 is
+about seven delays). The offset before calibration grew from 15 to about 24 mV, and the extracted
+detector's input noise from 52 to 59 uV at tt. The rows that read the channel still hold (E2 at most
+128 ns against 150, PH2 slack at least 186 ns against 100), but the detector's own 12 ns budget is
+only checked on the schematic. The wiring of the stage outputs through the central routing channel
+is the likely cause, and the next layout pass should route them locally.
+
+Terms of the calibrated offset
+------------------------------
+
+``make offset-split`` takes each corner's final code and calibrated offset from the channel runs of
+the sign-off run, runs the ``fixed_code`` deck at that code in both modes and at the next code in
+normal mode, and the ``comp`` deck for the comparator's trip point. The offset is then the trip
+point, plus the quantisation the search leaves against that trip point, plus the difference between
+calibration and normal mode at one code, plus what the channel run adds (``doc/offset_split.txt``,
+core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Offset
+     - Trip point
+     - Quantisation
+     - Mode
+     - Rest
+   * - tt
+     - 52
+     - -0.84 mV
+     - -0.14 mV
+     - -0.74 mV
+     - 0.00 mV
+     - 0.04 mV
+   * - slow
+     - 54
+     - -1.22 mV
+     - -0.04 mV
+     - -1.23 mV
+     - 0.01 mV
+     - 0.05 mV
+   * - fast
+     - 49
+     - -1.25 mV
+     - -0.21 mV
+     - -1.14 mV
+     - 0.01 mV
+     - 0.09 mV
+
+Quantisation is almost all of it, and it is bounded by half a step (1.0, 1.12 and 0.90 mV). The
+slow figure lies 0.11 mV beyond its half step, which is about how far the fixed-code decks and the
+comparator bench agree with the votes inside the channel run. The systematic terms (trip point and
+mode difference) stay under 0.22 mV together, well inside the 0.6 mV that the offset budget gives
+them. What is left for vote noise is therefore larger than the ``vote_noise`` row assumes, but the
+row keeps its 1.4 mV.

@@ -10,7 +10,7 @@ from .sweep import paired_points
 MILLI = 1e3
 
 
-def plot(log_file, png_file, title="Sweep at tt, schematic"):
+def plot(log_file, png_file, title="Sweep at tt, core extracted"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -13,7 +13,7 @@ module gonda_cal_tb;
     // Vote noise at slow, typical and fast (mV rms): the noise and comp_noise benches of the
     // sign-off run, summed in power.
     localparam int  CORNERS = 3;
-    real vote_noise_mv [CORNERS] = '{0.32, 0.40, 0.53};
+    real vote_noise_mv [CORNERS] = '{0.32, 0.47, 0.49};
     localparam int  REPORT_LIMIT   = 20;
 
     logic       clk   = 1'b0;

@@ -30,14 +30,15 @@ In PH1 (CLK high) the virtual ground X and the output plate of Cf are reset to V
 preset pulls VO to ground, the excitation and trim plates step, I1 ramps VO up until the detector
 sees X cross VCM, and I2 brings it back down until the second crossing opens the sampling switch S.
 The held output is VH = VCM - 2 dC Vexc / Cf, or -2.0 mV/fF with Vexc = 1 V and Cf = 1 pF. After
-reset the logic holds CALM high, which freezes the excitation, and searches the trim code with the
-comparator's majority of three votes per bit.
+reset the logic holds CALM high, which freezes the excitation, and searches the trim code from the
+MSB. Each step takes the majority of three comparator votes, and ends after two when they agree, so
+a calibration takes 23 clocks.
 
 | block | file | content |
 |---|---|---|
 | zcd | `cells/zcd.spice` | band-limited input stage with clamps, three triode-loaded stages, level converter |
 | isrc | `cells/isrc.spice` | cascoded I1 and I2 with steering switches, preset switch |
-| ssw | `cells/ssw.spice` | bootstrapped NMOS sampling switch |
+| ssw | `cells/ssw.spice` | bootstrapped NMOS sampling switch, thick-oxide device on the boosted node |
 | sampnet | `cells/sampnet.spice` | Cf, CL, low-Vt resets, excitation drivers held while CALM is high |
 | trimdac | `cells/trimdac.spice` | 127 units of 5 fF switched between VTRH and VTRL, plus the calibration half step |
 | comp | `cells/comp.spice` | input switch, preamplifier with offset storage in PH2, StrongARM latch, SR latch |
@@ -47,41 +48,103 @@ comparator's majority of three votes per bit.
 | core, afe | `cells/core.spice`, `cells/afe.spice` | the core (zcd, isrc, ssw) and the whole analog channel |
 | cal | `rtl/gonda_cal.sv` | start-up calibration logic |
 
+The core is drawn by `layout/core.py` (gdstk): 65 x 177 um, with the detector's input pair as a
+common-centroid array in its own p-well in deep n-well, and interdigitated tails with dummies.
+
+![Core layout](doc/core_layout.png)
+
+## Ports
+
+The channel (`afe`) as the SoC sees it, with the logic that runs its calibration:
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| VDD | supply | 1.6 to 1.98 V | analog and logic supply |
+| VSS | ground | 0 V | substrate and return |
+| IBIAS | input | current | 10 uA reference, sunk into an NMOS diode (20 uA at 2 MS/s) |
+| VCM | input | analog | 0.8 V: virtual ground, output zero and comparator reference |
+| VEXH, VEXL | input | analog | 1.3 V and 0.3 V excitation levels |
+| VTRH, VTRL | input | analog | 0.9 V and 0.7 V trim plate levels |
+| EXP, EXN | output | analog | excitation of the sensor's two outer plates, swapped in PH2 |
+| X | inout | analog | virtual ground, the sensor's common plate |
+| VH | output | analog | held output, VCM - 2 dC Vexc / Cf, valid from the end of PH2 to the next one |
+| CLK | input | VDD logic | conversion clock, 1 MHz, high is PH1 (reset) and low is PH2 (transfer) |
+| TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
+| CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
+| COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
+
+`gonda_cal` (`rtl/gonda_cal.sv`):
+
+| signal | direction | description |
+|---|---|---|
+| clk | input | the channel's CLK |
+| rst_n | input | asynchronous reset, active low; the search starts two clocks after release |
+| comp | input | COMP |
+| trim[6:0] | output | TRIM, 1000000 in reset |
+| calm | output | CALM, high from reset until done |
+| done | output | high once the code is final; it stays until the next reset |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.6 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| conversion rate (CLK) | | 1 | 2 (stretch) | MS/s |
+| IBIAS | | 10 | | uA |
+| VCM | | 0.8 | | V |
+| excitation VEXH - VEXL | | 1.0 | | V |
+| trim levels VTRH - VTRL | | 0.2 | | V |
+| sensor capacitance, each side | | 2 | | pF |
+| sensor imbalance dC | -200 | | 200 | fF |
+| held output VH | 0.33 | | 1.27 | V |
+| load on VH | | 0.1 | | pF |
+
 ## Results
 
-All figures come from one `signoff run signoff/gonda.toml` of this revision (schematic netlists
-with junction areas and estimated wire loads, kit models, ngspice). No layout is drawn yet, so no
-figure is from an extracted layout, and the real-number model is not built yet. Corners: tt (tt,
-1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+The figures come from one `signoff run signoff/gonda.toml` and one `signoff run signoff/core.toml`
+of this revision on 8 cores, except where the source says otherwise. Every deck that instantiates
+`core` simulates its Magic extraction (capacitance only) with the other blocks as schematics with
+junction areas and estimated wire loads. signoff's table labels the rows of a models configuration
+"schematic" even then, so the source column below says which. The sweep figures come from a
+`signoff sim` of the `sweep` bench at the three corners after the 1 ns step limit went back into
+its deck, because the sign-off run without it lost one slow point (design log). The vote-noise
+figures come from the logic bench with the vote noise of that sign-off run. The real-number model is
+not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff,
+1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| full-scale error, whole channel (function) | <= 10 mV | 0.89 mV | 0.69 mV | 100.1 mV, missed | schematic, bench `channel` |
-| gain error, 17 points | <= 1.5 % | 0.037 % | 0.036 % | 3.25 %, missed | schematic, bench `sweep` |
-| INL, 17 points | <= 1.5 mV | 0.076 mV | 0.018 mV | 87.1 mV, missed | schematic, bench `sweep` |
-| offset after calibration | <= 2 mV | 0.68 mV | 0.62 mV | 1.65 mV | schematic, bench `channel` |
-| offset before calibration (printed only) | none | 15.6 mV | 14.8 mV | 16.8 mV | schematic, bench `channel` |
-| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.01 mV | | schematic, bench `channel` |
-| calibration time | <= 40 clocks | 30 | 30 | 30 | schematic with RTL, bench `channel` |
-| output noise (estimate from .noise) | <= 700 uV rms | 356 uV | 269 uV | 488 uV | schematic, bench `noise` |
-| supply current | <= 500 uA | 202 uA | | | schematic, bench `channel` |
-| comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | | | schematic, bench `comp` |
+| full-scale error, whole channel (function) | <= 10 mV | 2.98 mV | 1.85 mV | 3.51 mV | core extracted, bench `channel` |
+| gain error, 17 points | <= 1.5 % | 0.28 % | 0.044 % | 0.46 % | core extracted, bench `sweep` |
+| INL, 17 points | <= 1.5 mV | 0.67 mV | 0.52 mV | 0.61 mV | core extracted, bench `sweep` |
+| alternating full scale against the line | <= 1.5 mV | 0.68 mV | 0.42 mV | 0.64 mV | core extracted, bench `sweep` |
+| offset after calibration | <= 2 mV | 0.84 mV | 1.22 mV | 1.25 mV | core extracted, bench `channel` |
+| offset before calibration (printed only) | none | 23.9 mV | 22.1 mV | 27.3 mV | core extracted, bench `channel` |
+| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.14 mV | | core extracted, bench `channel` |
+| calibration time | <= 40 clocks | 23 | 23 | 23 | core extracted with RTL, bench `channel` |
+| output noise (estimate from .noise) | <= 700 uV rms | 430 uV | 255 uV | 451 uV | core extracted, bench `noise` |
+| supply current | <= 500 uA | 204 uA | | | core extracted, bench `channel` |
+| comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | 0.13 mV | 0.33 mV | schematic, bench `comp` |
+| core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.44 % | core extracted, `signoff/core.toml`, bench `core` |
+| core DRC (Magic, KLayout) and LVS | clean | clean | | | layout, `signoff/core.toml` |
 | model agreement | <= 1 mV | not built | | | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
-| flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.59 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
-| INL at 2 MS/s (stretch) | <= 1.5 mV | 849 mV, missed | | | schematic, bench `sweep_2ms` |
-| offset at 2 MS/s (stretch) | <= 2 mV | no value | | | schematic, bench `channel_2ms` |
+| worst noisy calibration, 200 seeds (project row) | <= 1.4 mV | 1.62 mV, missed | 1.28 mV | 1.62 mV, missed | RTL with each corner's vote noise, bench `logic` |
+| sampling-switch device voltage margin (project row) | >= 0 V | -0.11 V, missed | -0.12 V, missed | -0.04 V, missed | schematic, bench `ssw` |
+| flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.60 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
+| INL at 2 MS/s (stretch) | <= 1.5 mV | 857 mV, missed | | | core extracted, bench `sweep_2ms` |
+| offset at 2 MS/s (stretch) | <= 2 mV | no value | | | core extracted, bench `channel_2ms` |
 
-The fast corner loses single conversions: the ramp controller's stop flip-flop is settled in its
-wrong state by the simulator at the coarse crossing, and S opens there. The design log describes it,
-and `signoff/pending` lists every row that is not met, with its figure. Block budgets (detector
-delay, noise and headroom, sampling-switch error, clock phases, blanking, ramp times) are rows of
-`signoff/gonda.toml` too, and all but the fast E2 time are met.
+The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
+phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
+`signoff/pending` lists every row that is not met, with its figure, and the parts not built yet.
+The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
+calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt`.
 
 ![Sweep at tt](doc/sweep_tt.png)
 
-The plot comes from the tt sweep of that sign-off run, drawn by `python3 -m measure.plot` (the last
-step of `make channel`).
+The plot is the tt sweep of that `signoff sim` run (core extracted), drawn by `python3 -m measure.plot`.
 
 ## Sign-off
 
@@ -93,16 +156,23 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fai
 ## Use
 
 The tools come with the machine image: ngspice 45 with its `d_cosim` Icarus bridge, Icarus Verilog
-13, the SKY130 PDK under `$PDK_ROOT` and `signoff`. Python needs numpy, scipy, pytest and
-matplotlib.
+13, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`. Python needs numpy,
+scipy, pytest, matplotlib and gdstk.
 
 | command | what it does |
 |---|---|
-| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF), the 17-point sweep, the figures, and `build/sweep_tt.png` |
+| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF), the 17-point sweep, the figures, and `build/sweep_tt.png`; about 25 minutes |
 | `make test` | the measurement code's tests |
+| `make layout` | the core's GDS in `build/layout/core.gds` |
 | `make bench BENCH=zcd CORNER=slow` | one bench at one corner |
-| `make signoff` | the whole sign-off run, as CI does it |
+| `make signoff` | the whole sign-off run of both configurations, as CI does it; about an hour on 8 cores |
+| `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
+| `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
+
+The times are those of the sign-off run above, where eight simulations shared 8 cores: 15 minutes
+for the tt channel run, 7 for the tt sweep, 55 for `signoff/gonda.toml` and 2 for
+`signoff/core.toml`.
 
 The design notes are in `doc/`: the review of the plan (`doc/design_review.rst`) and the design
 log (`doc/design_log.rst`).
