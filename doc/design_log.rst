@@ -268,7 +268,9 @@ Finger widths in the drawn core
 The first layout drew the detector's tails as w = 4 fingers and the I2 cascode as two w = 1.2
 fingers. LVS merges parallel devices, so it passed, but with the core extracted the channel's
 offset before calibration moved from -15 to -28 mV and its gain error from 0.02 to 0.39 percent at
-tt (``core`` deck). Every finger of 5 um or less is now drawn at the schematic's own width.
+tt (``core`` deck). Every finger of 5 um or less is now drawn at the schematic's own width. With
+that rule the offset before calibration reads about -24 mV and the core's gain error 0.35 percent at
+tt, so most of the move comes from the slower extracted detector (below), not from the fingers.
 
 Crossed corners
 ---------------
