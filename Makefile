@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= channel
 CONFIG := signoff/gonda.toml
 
-.PHONY: all rtl test channel bench signoff tables logic flow crossed layout offset-split clean
+.PHONY: all rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check clean
 
 all: rtl
 
@@ -38,6 +38,12 @@ signoff: rtl layout
 # Splits the calibrated offset of the last sign-off run into its terms, in doc/offset_split.txt.
 offset-split: rtl
 	$(PYTHON) tools/offset_split.py build/signoff/gonda/spec
+
+# SIMULATOR SETTINGS
+# Reruns the core deck at each corner with other integration settings against a much tighter
+# run, in doc/settings_check.txt. Run outside CI (about 30 minutes on 8 cores).
+settings-check: layout
+	$(PYTHON) tools/settings_check.py -j 8
 
 # LOGIC BENCHES
 logic: rtl

@@ -46,7 +46,7 @@ csn exn x 1p
 csn_load exn 0 1p
 bsn sn 0 v=(1-v(dc)*1e-3)*v(exn)
 csn_move sn x 1p
-vdc dc 0 pwl(0 0 26.05u 0 26.15u -200 27.05u -200 27.15u 0 28.05u 0 28.15u 200)
+vdc dc 0 pwl(0 0 25.05u 0 25.15u -200 26.05u -200 26.15u 0 27.05u 0 27.15u 200)
 cvh vh 0 0.1p
 
 * FEEDBACK CAPACITOR REPLICA
@@ -79,7 +79,7 @@ xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim
 set num_threads=1
 save v(vdd) v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(done) v(xafe.e1) v(xafe.e2) v(xafe.s) v(xafe.ph2)
 + v(xafe.xramp.blank_done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vsup#branch
-tran 10n 29.05u
+tran 10n 28.05u
 meas tran vdd_v find v(vdd) at=0.9u
 let half = vdd_v/2
 
@@ -88,47 +88,47 @@ meas tran done_rise_s when v(done)=half rise=1
 meas tran vh_before find v(vh) at=3.995u
 let rst_release_s = 0.3005e-6
 let clk_period_s = 1u
-let first_conversion_s = 26.05e-6
+let first_conversion_s = 25.05e-6
 
 * final trim code
 let final_code = 0
 let weight = 64
 foreach bit 6 5 4 3 2 1 0
-  meas tran trim_bit_$bit find v(trim$bit) at=25.9u
+  meas tran trim_bit_$bit find v(trim$bit) at=24.9u
   if trim_bit_$bit > half
     let final_code = final_code + weight
   end
   let weight = weight/2
 end
 
-* conversions at 26, 27 and 28 us
-meas tran conv_vh_1 find v(vh) at=26.995u
-meas tran conv_vh_2 find v(vh) at=27.995u
-meas tran conv_vh_3 find v(vh) at=28.995u
+* conversions at 25, 26 and 27 us
+meas tran conv_vh_1 find v(vh) at=25.995u
+meas tran conv_vh_2 find v(vh) at=26.995u
+meas tran conv_vh_3 find v(vh) at=27.995u
 let conv_dc_ff_1 = -200
 let conv_dc_ff_2 = 0
 let conv_dc_ff_3 = 200
-meas tran vcm_v find v(vcm) at=28.995u
+meas tran vcm_v find v(vcm) at=27.995u
 
 * ramp timing
-meas tran e1_on_1 when v(xafe.e1)=half rise=1 from=26.5u
-meas tran e1_off_1 when v(xafe.e1)=half fall=1 from=26.5u
-meas tran e2_off_1 when v(xafe.e2)=half fall=1 from=26.5u
-meas tran s_off_1 when v(xafe.s)=half fall=1 from=26.5u
-meas tran ph2_off_1 when v(xafe.ph2)=half fall=1 from=26.5u
-meas tran blank_1 when v(xafe.xramp.blank_done)=half rise=1 from=26.5u
-meas tran e1_on_2 when v(xafe.e1)=half rise=1 from=27.5u
-meas tran e1_off_2 when v(xafe.e1)=half fall=1 from=27.5u
-meas tran e2_off_2 when v(xafe.e2)=half fall=1 from=27.5u
-meas tran s_off_2 when v(xafe.s)=half fall=1 from=27.5u
-meas tran ph2_off_2 when v(xafe.ph2)=half fall=1 from=27.5u
-meas tran blank_2 when v(xafe.xramp.blank_done)=half rise=1 from=27.5u
-meas tran e1_on_3 when v(xafe.e1)=half rise=1 from=28.5u
-meas tran e1_off_3 when v(xafe.e1)=half fall=1 from=28.5u
-meas tran e2_off_3 when v(xafe.e2)=half fall=1 from=28.5u
-meas tran s_off_3 when v(xafe.s)=half fall=1 from=28.5u
-meas tran ph2_off_3 when v(xafe.ph2)=half fall=1 from=28.5u
-meas tran blank_3 when v(xafe.xramp.blank_done)=half rise=1 from=28.5u
+meas tran e1_on_1 when v(xafe.e1)=half rise=1 from=25.5u
+meas tran e1_off_1 when v(xafe.e1)=half fall=1 from=25.5u
+meas tran e2_off_1 when v(xafe.e2)=half fall=1 from=25.5u
+meas tran s_off_1 when v(xafe.s)=half fall=1 from=25.5u
+meas tran ph2_off_1 when v(xafe.ph2)=half fall=1 from=25.5u
+meas tran blank_1 when v(xafe.xramp.blank_done)=half rise=1 from=25.5u
+meas tran e1_on_2 when v(xafe.e1)=half rise=1 from=26.5u
+meas tran e1_off_2 when v(xafe.e1)=half fall=1 from=26.5u
+meas tran e2_off_2 when v(xafe.e2)=half fall=1 from=26.5u
+meas tran s_off_2 when v(xafe.s)=half fall=1 from=26.5u
+meas tran ph2_off_2 when v(xafe.ph2)=half fall=1 from=26.5u
+meas tran blank_2 when v(xafe.xramp.blank_done)=half rise=1 from=26.5u
+meas tran e1_on_3 when v(xafe.e1)=half rise=1 from=27.5u
+meas tran e1_off_3 when v(xafe.e1)=half fall=1 from=27.5u
+meas tran e2_off_3 when v(xafe.e2)=half fall=1 from=27.5u
+meas tran s_off_3 when v(xafe.s)=half fall=1 from=27.5u
+meas tran ph2_off_3 when v(xafe.ph2)=half fall=1 from=27.5u
+meas tran blank_3 when v(xafe.xramp.blank_done)=half rise=1 from=27.5u
 let e1_ns_1 = (e1_off_1 - e1_on_1)*1e9
 let e2_ns_1 = (e2_off_1 - e1_off_1)*1e9
 let slack_ns_1 = (ph2_off_1 - s_off_1)*1e9
@@ -143,13 +143,13 @@ let slack_ns_3 = (ph2_off_3 - s_off_3)*1e9
 let blank_margin_ns_3 = (e1_off_3 - blank_3)*1e9
 
 * supply
-meas tran idd_avg_a avg vsup#branch from=26u to=29u
+meas tran idd_avg_a avg vsup#branch from=25u to=28u
 
 * feedback capacitor and excitation as simulated
 meas tran cf_current avg i(vcf) from=0.2u to=0.8u
 let cf_f = abs(cf_current)/1e6
-meas tran vexh_v find v(vexh) at=28.9u
-meas tran vexl_v find v(vexl) at=28.9u
+meas tran vexh_v find v(vexh) at=27.9u
+meas tran vexl_v find v(vexl) at=27.9u
 let vexc_v = vexh_v - vexl_v
 
 print rst_release_s clk_period_s first_conversion_s final_code conv_dc_ff_1 conv_dc_ff_2 conv_dc_ff_3 e1_ns_1 e2_ns_1 slack_ns_1 blank_margin_ns_1 e1_ns_2 e2_ns_2 slack_ns_2 blank_margin_ns_2 e1_ns_3 e2_ns_3 slack_ns_3 blank_margin_ns_3 cf_f vexc_v

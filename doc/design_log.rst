@@ -240,7 +240,8 @@ while five to eight runs shared the machine.
      - 0.03 mV
      - 65 to 69 s
 
-Every configuration now runs gear at reltol = 1e-4, and the channel deck adds KLU. With these
+Every configuration then ran gear at reltol = 1e-4 (changed once the core was extracted, see
+"Simulator settings with the extracted core"), and the channel deck adds KLU. With these
 settings the channel converted every point at tt, slow and fast, in runs with the schematic core
 and with the extracted one. KLU had flipped a latch under trapezoidal integration at the default
 tolerance (below), and did not at these settings.
@@ -430,3 +431,88 @@ comparator bench agree with the votes inside the channel run. The systematic ter
 mode difference) stay under 0.22 mV together, well inside the 0.6 mV that the offset budget gives
 them. What is left for vote noise is therefore larger than the ``vote_noise`` row assumes, but the
 row keeps its 1.4 mV.
+
+Simulator settings with the extracted core
+------------------------------------------
+
+Gear at reltol = 1e-4 had been chosen on the schematic core, where it stayed within 0.04 mV of the
+tight reference. ``make settings-check`` reruns the core deck (three conversions at a fixed code,
+core extracted) at each corner with only the ``.option`` line changed, against gear at reltol =
+1e-6, vntol = 1e-8, abstol = 1e-14 and a 0.1 ns step (``doc/settings_check.txt``). With the core
+extracted, reltol = 1e-4 moved the +200 fF output at fast by 0.16 mV, over the 0.1 mV that C4
+allows. A second reference at reltol = 1e-5 (vntol 1e-7, abstol 1e-13, 0.1 ns) agreed with the
+first within 0.025 mV at fast, so the miss is the setting's and not the reference's.
+
+Where the time goes: on the tt channel deck cut to 5 us, written out point by point, the accepted
+time points of one clock bunch into 2 ns windows at about a dozen events (CLK rising, the
+non-overlap delay, STROBE, PH2 rising, the end of the preset, the plate step, E1 ending at the
+coarse crossing, E2 and S ending at the fine one). Each event takes 40 to 200 points, steps of
+about 10 ps, and between events the step sits at its 10 ns cap. We then ran the tt channel deck
+cut to 6 us with only the ``.option`` line changed (``rusage all``; four to eight runs shared the
+machine, so the iteration counts compare exactly and the times only roughly):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added to gear, reltol = 1e-4
+     - Accepted and rejected points
+     - Newton iterations
+     - Analysis time
+     - Held output at 3 and 5 us
+   * - none
+     - 11614, 4798
+     - 57,849
+     - 400 s (300 s loading devices)
+     - reference
+   * - trtol = 20 or 50
+     - 11614, 4798
+     - 57,849
+     - 398 to 402 s
+     - unchanged
+   * - chgtol = 1e-13
+     - 5464, 2143
+     - 32,810
+     - 224 s
+     - within 9 uV here, but on the core deck a lost conversion at tt
+   * - chgtol = 1e-12
+     - 2290, 660
+     - 17,754
+     - 130 s
+     - 1.1 mV off
+   * - reltol = 3e-4 in place of 1e-4
+     - 7989, 3293
+     - 43,041
+     - 271 s
+     - within 11 uV
+   * - bypass = 1
+     - 11671, 4842
+     - 58,158
+     - 230 s (159 s loading devices)
+     - within 76 uV
+   * - bypass = 1, itl4 = 30
+     - 11671, 4842
+     - 58,158
+     - 230 s
+     - as bypass alone
+   * - bypass = 1, reltol = 5e-5 in place of 1e-4
+     - 14771, 6069
+     - 71,217
+     - 279 s
+     - within 33 uV
+
+So the charge floor ``chgtol`` sets the steps at the edges, but it also sets the timing of the stop
+and S edges that fix the held output: at chgtol = 3e-14 with bypass the fast output moved by
+0.35 mV on the core deck. It stays at its default. The truncation tolerance ``trtol`` and the
+iteration limit changed nothing, so the rejected points are truncation-error rejections, not
+failed Newton solves. Device bypass halves the time spent loading devices at the same points,
+because most devices sit still between the events. Every configuration now runs gear at reltol =
+5e-5 with bypass: on the core deck it stays within 0.08 mV of the reference at every corner, and it
+costs a quarter more points than reltol = 1e-4, which bypass more than pays for. The whole channel
+deck (29.05 us) at these settings took 20.2, 20.0 and 19.1 min of wall time at tt, slow and fast,
+run three at a time beside two reference runs; at the old settings the tt run had taken 26.8 min
+beside five to eight others.
+
+The channel deck is also one clock shorter: its conversions start at 25.05 us instead of 26.05 us,
+and it stops at 28.05 us. DONE rises at 23.0 us (23 clocks) in every channel run so far, so two
+steps may still take a third vote before the first conversion; the measurement fails if DONE comes
+later.

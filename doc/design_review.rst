@@ -130,9 +130,12 @@ that covers it.
      - The channel decks ran at the default tolerance, which moved single held outputs by up to
        1.5 mV, about as much as the calibrated offset at fast.
      - serious
-     - Gear at reltol = 1e-4 in every configuration. On three conversions per corner it stays
-       within 0.04 mV of a run at reltol = 1e-6 with a 0.1 ns step.
-     - The comparison of settings in the design log, and the split of the calibrated offset into
+     - Gear at reltol = 5e-5 with device bypass in every configuration. On the core deck with
+       the core extracted (three conversions per corner) it stays within 0.08 mV of a run at
+       reltol = 1e-6 with a 0.1 ns step. Gear at reltol = 1e-4, chosen on the schematic core
+       (0.04 mV), missed by 0.16 mV at fast once the core was extracted.
+     - ``make settings-check`` (``doc/settings_check.txt``), the comparison of settings in the
+       design log, and the split of the calibrated offset into
        trip point, quantisation, mode difference and rest (``make offset-split``,
        ``doc/offset_split.txt``), with the ``offset`` and ``mismatch`` rows at these settings.
    * - C5
@@ -146,8 +149,8 @@ that covers it.
        samples at slow.
      - serious
      - A calibration step ends when its first two votes agree (23 clocks instead of 30), the
-       channel deck is 5 us shorter and has no step cap, and KLU factors the channel and sweep
-       decks.
+       channel deck is 6 us shorter and has no step cap, KLU factors the channel and sweep
+       decks, and device bypass skips the devices whose voltages have not moved.
      - The profile and the time of every bench at every corner in the design log. The channel run
        is still over its 5 minutes and the sign-off run over its 200 core-minutes, so both stand on
        the pending list.
@@ -190,7 +193,7 @@ that covers it.
      - The vote noise must come down and the systematic terms shrink. A second look at the final
        code was tried and made the worst residual larger (design log), so it was removed.
      - Row ``vote_noise`` (bench ``logic``, 200 noisy calibrations at each corner's vote noise).
-       It is missed at fast and stands on the pending list.
+       It is missed at tt and fast and stands on the pending list.
    * - A2
      - A rule of no terminal pair above the supply fails every bootstrapped switch, because the
        main switch's gate-to-bulk voltage is 2.44 V at tt.
@@ -210,3 +213,11 @@ that covers it.
      - minor
      - Not mended yet. A blanking that tracks the ramp current would cover the first.
      - ``make crossed`` (``doc/crossed_corners.txt``), and the pending list.
+   * - X2
+     - The integration settings of C4 were chosen on the schematic core. With the core extracted,
+       gear at reltol = 1e-4 moved the +200 fF output at fast by 0.16 mV from the tight
+       reference, over C4's 0.1 mV.
+     - serious
+     - Gear at reltol = 5e-5 with device bypass in every configuration, which also runs faster.
+     - ``make settings-check`` (``doc/settings_check.txt``): the core deck with the core extracted
+       at every corner, also with the channel deck's and the sweep deck's solver and step.

@@ -106,24 +106,22 @@ The figures come from one `signoff run signoff/gonda.toml` and one `signoff run 
 of this revision on 8 cores, except where the source says otherwise. Every deck that instantiates
 `core` simulates its Magic extraction (capacitance only) with the other blocks as schematics with
 junction areas and estimated wire loads. signoff's table labels the rows of a models configuration
-"schematic" even then, so the source column below says which. The sweep figures come from a
-`signoff sim` of the `sweep` bench at the three corners after the 1 ns step limit went back into
-its deck, because the sign-off run without it lost one slow point (design log). The vote-noise
+"schematic" even then, so the source column below says which. The vote-noise
 figures come from the logic bench with the vote noise of that sign-off run. The real-number model is
 not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff,
 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| full-scale error, whole channel (function) | <= 10 mV | 2.98 mV | 1.85 mV | 3.51 mV | core extracted, bench `channel` |
-| gain error, 17 points | <= 1.5 % | 0.28 % | 0.044 % | 0.46 % | core extracted, bench `sweep` |
-| INL, 17 points | <= 1.5 mV | 0.67 mV | 0.52 mV | 0.61 mV | core extracted, bench `sweep` |
-| alternating full scale against the line | <= 1.5 mV | 0.68 mV | 0.42 mV | 0.64 mV | core extracted, bench `sweep` |
-| offset after calibration | <= 2 mV | 0.84 mV | 1.22 mV | 1.25 mV | core extracted, bench `channel` |
+| full-scale error, whole channel (function) | <= 10 mV | 3.03 mV | 1.86 mV | 3.56 mV | core extracted, bench `channel` |
+| gain error, 17 points | <= 1.5 % | 0.28 % | 0.040 % | 0.45 % | core extracted, bench `sweep` |
+| INL, 17 points | <= 1.5 mV | 0.67 mV | 0.53 mV | 0.60 mV | core extracted, bench `sweep` |
+| alternating full scale against the line | <= 1.5 mV | 0.67 mV | 0.42 mV | 0.62 mV | core extracted, bench `sweep` |
+| offset after calibration | <= 2 mV | 0.90 mV | 1.24 mV | 1.30 mV | core extracted, bench `channel` |
 | offset before calibration (printed only) | none | 23.9 mV | 22.1 mV | 27.3 mV | core extracted, bench `channel` |
 | mismatch, 20 samples at slow, worst | <= 3 mV | | 1.14 mV | | core extracted, bench `channel` |
 | calibration time | <= 40 clocks | 23 | 23 | 23 | core extracted with RTL, bench `channel` |
-| output noise (estimate from .noise) | <= 700 uV rms | 430 uV | 255 uV | 451 uV | core extracted, bench `noise` |
+| output noise (estimate from .noise) | <= 700 uV rms | 433 uV | 255 uV | 451 uV | core extracted, bench `noise` |
 | supply current | <= 500 uA | 204 uA | | | core extracted, bench `channel` |
 | comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | 0.13 mV | 0.33 mV | schematic, bench `comp` |
 | core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.44 % | core extracted, `signoff/core.toml`, bench `core` |
@@ -131,7 +129,7 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 | model agreement | <= 1 mV | not built | | | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
 | worst noisy calibration, 200 seeds (project row) | <= 1.4 mV | 1.62 mV, missed | 1.28 mV | 1.62 mV, missed | RTL with each corner's vote noise, bench `logic` |
-| sampling-switch device voltage margin (project row) | >= 0 V | -0.11 V, missed | -0.12 V, missed | -0.04 V, missed | schematic, bench `ssw` |
+| sampling-switch device voltage margin (project row) | >= 0 V | -0.12 V, missed | -0.13 V, missed | -0.04 V, missed | schematic, bench `ssw` |
 | flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.60 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
 | INL at 2 MS/s (stretch) | <= 1.5 mV | 857 mV, missed | | | core extracted, bench `sweep_2ms` |
 | offset at 2 MS/s (stretch) | <= 2 mV | no value | | | core extracted, bench `channel_2ms` |
@@ -139,12 +137,14 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
 phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
 `signoff/pending` lists every row that is not met, with its figure, and the parts not built yet.
-The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
-calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt`.
+The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, the split of the
+calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt`, and the check
+of the simulator settings against a much tighter run (`make settings-check`) is in
+`doc/settings_check.txt`. Every configuration runs gear at reltol = 5e-5 with device bypass.
 
 ![Sweep at tt](doc/sweep_tt.png)
 
-The plot is the tt sweep of that `signoff sim` run (core extracted), drawn by `python3 -m measure.plot`.
+The plot is the tt sweep of that sign-off run (core extracted), drawn by `python3 -m measure.plot`.
 
 ## Sign-off
 
@@ -168,6 +168,7 @@ scipy, pytest, matplotlib and gdstk.
 | `make signoff` | the whole sign-off run of both configurations, as CI does it; about an hour on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
+| `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt` |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
 The times are those of the sign-off run above, where eight simulations shared 8 cores: 15 minutes
