@@ -391,7 +391,9 @@ the sign-off run, runs the ``fixed_code`` deck at that code in both modes and at
 normal mode, and the ``comp`` deck for the comparator's trip point. The offset is then the trip
 point, plus the quantisation the search leaves against that trip point, plus the difference between
 calibration and normal mode at one code, plus what the channel run adds (``doc/offset_split.txt``,
-core extracted):
+core extracted, from the sign-off run at gear and reltol = 1e-4 before the settings change; it has
+not been rerun at the new settings, whose calibrated offsets are 0.90, 1.24 and 1.30 mV at the
+same codes):
 
 .. list-table::
    :header-rows: 1
@@ -436,12 +438,53 @@ Simulator settings with the extracted core
 ------------------------------------------
 
 Gear at reltol = 1e-4 had been chosen on the schematic core, where it stayed within 0.04 mV of the
-tight reference. ``make settings-check`` reruns the core deck (three conversions at a fixed code,
-core extracted) at each corner with only the ``.option`` line changed, against gear at reltol =
-1e-6, vntol = 1e-8, abstol = 1e-14 and a 0.1 ns step (``doc/settings_check.txt``). With the core
-extracted, reltol = 1e-4 moved the +200 fF output at fast by 0.16 mV, over the 0.1 mV that C4
-allows. A second reference at reltol = 1e-5 (vntol 1e-7, abstol 1e-13, 0.1 ns) agreed with the
-first within 0.025 mV at fast, so the miss is the setting's and not the reference's.
+tight reference. We reran the core deck (three conversions at a fixed code, core extracted, as
+netlisted by ``signoff sim signoff/core.toml core``) at each corner with only the ``.option`` line
+and the step changed, against gear at reltol = 1e-6, vntol = 1e-8, abstol = 1e-14 and a 0.1 ns
+step. Each cell is the largest difference of the three held outputs from that reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - slow
+     - fast
+   * - gear, reltol = 1e-4 (before)
+     - 0.074 mV
+     - 0.051 mV
+     - 0.163 mV
+   * - gear, reltol = 1e-4, bypass
+     - 0.032 mV
+     - 0.056 mV
+     - 0.127 mV
+   * - gear, reltol = 1e-4, bypass, chgtol = 3e-14
+     - 0.167 mV
+     - 0.033 mV
+     - 0.353 mV
+   * - gear, reltol = 5e-5, bypass (now)
+     - 0.027 mV
+     - 0.013 mV
+     - 0.079 mV
+   * - the same with KLU and a 10 ns step, as the channel deck
+     - 0.028 mV
+     - 0.042 mV
+     - not run
+   * - the same with KLU and a 1 ns step, as the sweep deck
+     - 0.032 mV
+     - 0.015 mV
+     - not run
+
+The tt and slow cells come from the first call of ``tools/settings_check.py`` (``make
+settings-check``), except slow at reltol = 5e-5, which, like the fast cells, comes from the same
+deck and ``.option`` line run by hand. That first call was stopped before it finished: it read a
+CPU time that its ``rusage`` line does not print, so it would have failed at the end, and it was
+also holding up the CI run. The tool now reads the Newton iteration count instead and can keep
+finished runs (``--reuse``). Its first whole call, which writes ``doc/settings_check.txt`` and
+adds the fast cells of the last two rows, is still to come. So with the core extracted,
+reltol = 1e-4 moved the +200 fF output at fast by 0.16 mV, over the 0.1 mV that C4 allows. A second
+reference at reltol = 1e-5 (vntol 1e-7, abstol 1e-13, 0.1 ns, by hand) agreed with the first within
+0.025 mV at fast, so the miss is the setting's and not the reference's.
 
 Where the time goes: on the tt channel deck cut to 5 us, written out point by point, the accepted
 time points of one clock bunch into 2 ns windows at about a dozen events (CLK rising, the
@@ -500,9 +543,9 @@ machine, so the iteration counts compare exactly and the times only roughly):
      - 279 s
      - within 33 uV
 
-So the charge floor ``chgtol`` sets the steps at the edges, but it also sets the timing of the stop
-and S edges that fix the held output: at chgtol = 3e-14 with bypass the fast output moved by
-0.35 mV on the core deck. It stays at its default. The truncation tolerance ``trtol`` and the
+So the charge floor ``chgtol`` sets the steps at the edges, but it also governs small nodes whose
+timing fixes the held output (most likely those of the stop and S edges): at chgtol = 3e-14 with
+bypass the fast output moved by 0.35 mV on the core deck. It stays at its default. The truncation tolerance ``trtol`` and the
 iteration limit changed nothing, so the rejected points are truncation-error rejections, not
 failed Newton solves. Device bypass halves the time spent loading devices at the same points,
 because most devices sit still between the events. Every configuration now runs gear at reltol =
@@ -516,3 +559,23 @@ The channel deck is also one clock shorter: its conversions start at 25.05 us in
 and it stops at 28.05 us. DONE rises at 23.0 us (23 clocks) in every channel run so far, so two
 steps may still take a third vote before the first conversion; the measurement fails if DONE comes
 later.
+
+Run time at the new settings
+----------------------------
+
+The work-tree sign-off run of ``signoff/gonda.toml`` at gear, reltol = 5e-5 with bypass and the
+28.05 us channel deck, eight simulations at once on 8 cores (from the run folders' time stamps):
+the 23 channel runs took 24 to 27 min each (tt 26.0 min), the sweeps 14 to 16 min, timing 3 min,
+noise and zcd_op about 1 min each. It was still running after 98 min, and for its last 35 minutes
+it shared the machine with the settings check. The same machine ran slower on this day than on
+the day of the previous sign-off run: the old tt channel deck at the old settings took 26.8 min
+beside five to eight other runs, where the previous sign-off run had taken 14.9 min for it. So the
+wall times of runs on different days compare only roughly; the iteration counts above do not
+depend on the machine.
+
+The sign-off run stays far over its budget of 30 (at most 40) minutes and 200 core-minutes, and the
+channel run over its 5 minutes. Three attempts are recorded: the early decision with a shorter deck,
+KLU without a step cap, and device bypass with the deck one clock shorter. What is left is the
+number of time points at the dozen events of each clock, which the tolerance that holds the
+output to 0.1 mV sets. Fewer events a clock, or fewer devices that switch at them, would need a
+change of the clocking blocks, not of the simulator.

@@ -134,8 +134,9 @@ that covers it.
        the core extracted (three conversions per corner) it stays within 0.08 mV of a run at
        reltol = 1e-6 with a 0.1 ns step. Gear at reltol = 1e-4, chosen on the schematic core
        (0.04 mV), missed by 0.16 mV at fast once the core was extracted.
-     - ``make settings-check`` (``doc/settings_check.txt``), the comparison of settings in the
-       design log, and the split of the calibrated offset into
+     - The comparison of settings with the core extracted in the design log (``make
+       settings-check`` will write it to ``doc/settings_check.txt``; its first whole call is still
+       to come), and the split of the calibrated offset into
        trip point, quantisation, mode difference and rest (``make offset-split``,
        ``doc/offset_split.txt``), with the ``offset`` and ``mismatch`` rows at these settings.
    * - C5
@@ -219,5 +220,7 @@ that covers it.
        reference, over C4's 0.1 mV.
      - serious
      - Gear at reltol = 5e-5 with device bypass in every configuration, which also runs faster.
-     - ``make settings-check`` (``doc/settings_check.txt``): the core deck with the core extracted
-       at every corner, also with the channel deck's and the sweep deck's solver and step.
+     - The core deck with the core extracted at every corner against the tight reference (design
+       log, "Simulator settings with the extracted core"). With the channel deck's and the sweep
+       deck's solver and step it was run at tt and slow only; ``make settings-check`` will add
+       fast.

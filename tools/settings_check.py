@@ -3,7 +3,7 @@
 The core deck (three conversions at a fixed code, core extracted) is first netlisted and run by
 signoff at each corner. Its deck is then rerun by ngspice with only the .option line and the step
 changed: once for each setting below and once for the reference. The table gives the largest
-difference of the three held outputs from the reference and the CPU time of each run.
+difference of the three held outputs from the reference and the Newton iterations of each run.
 """
 
 import argparse
@@ -40,7 +40,7 @@ SETTINGS = {
 }
 OPTION_LINE = re.compile(r"^\.option seed=1 .*$", re.M)
 STEP_LINE = re.compile(r"^" + re.escape(DECK_STEP) + r"\s*$", re.M)
-CPU_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
+ITERATIONS = re.compile(r"^Transient iterations = ([0-9]+)", re.M)
 
 
 def signoff_options():
@@ -62,33 +62,51 @@ def netlist(out):
         raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
 
 
-def variant(source, folder, options, step):
+def deck_text(source, options, step):
     deck = (source / "run.sp").read_text()
     deck, options_found = OPTION_LINE.subn(f".option seed=1 {options}", deck)
     deck, steps_found = STEP_LINE.subn(step + "\nrusage totiter traniter tranpoints trancuts", deck)
     if options_found != 1 or steps_found != 1:
         raise SystemExit(f"{source / 'run.sp'}: expected one .option line and one '{DECK_STEP}' line")
+    return deck + "\n"
+
+
+def finished(folder, deck):
+    """True where FOLDER already holds a complete run of exactly this deck."""
+    try:
+        same = (folder / "run.sp").read_text() == deck
+        log = (folder / "run.log").read_text()
+    except FileNotFoundError:
+        return False
+    return same and "bench_complete" in log
+
+
+def variant(source, folder, options, step):
+    deck = deck_text(source, options, step)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck + "\n")
+    (folder / "run.sp").write_text(deck)
     for name in ["cells.spice"]:
         shutil.copy(source / name, folder / name)
     spiceinit = source.parent.parent.parent / "spice" / ".spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
 
 
-def run(folder):
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed in {folder}")
+def run(folder, reuse=False):
+    if reuse:
+        text = (folder / "run.log").read_text()
+    else:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (folder / "run.log").write_text(text)
+        if result.returncode != 0:
+            raise SystemExit(f"ngspice failed in {folder}")
     log = SpiceLog(text, source=str(folder))
-    cpu = CPU_TIME.search(text)
-    if not cpu:
-        raise SystemExit(f"{folder}: no analysis time in the log")
-    return [log.get(name) for name in HELD], float(cpu.group(1))
+    iterations = ITERATIONS.search(text)
+    if not iterations:
+        raise SystemExit(f"{folder}: no transient iteration count in the log")
+    return [log.get(name) for name in HELD], int(iterations.group(1))
 
 
 def main():
@@ -96,41 +114,52 @@ def main():
     parser.add_argument("--out", default="build/settings", help="scratch folder")
     parser.add_argument("-j", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--table", default="doc/settings_check.txt")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the runs in the scratch folder that finished on the same deck")
     args = parser.parse_args()
     options = signoff_options()
     if SETTINGS[SIGNOFF_SETTING][0] != options:
         raise SystemExit(f"'{SIGNOFF_SETTING}' is not the configurations' options '{options}'")
     scratch = ROOT / args.out
-    netlist(scratch / "signoff")
+    if not (args.reuse and (scratch / "signoff" / "spec" / "core").exists()):
+        netlist(scratch / "signoff")
 
     jobs = {}
+    kept = set()
     for corner in CORNERS:
         source = scratch / "signoff" / "spec" / "core" / corner
         for index, (name, (options, step)) in enumerate([("reference", REFERENCE), *SETTINGS.items()]):
             folder = scratch / corner / f"s{index}"
-            variant(source, folder, options, step)
+            if args.reuse and finished(folder, deck_text(source, options, step)):
+                kept.add((corner, name))
+            else:
+                variant(source, folder, options, step)
             jobs[(corner, name)] = folder
     # The references are the longest runs, so they start first.
     order = sorted(jobs, key=lambda key: key[1] != "reference")
     with ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = dict(zip(order, pool.map(run, [jobs[key] for key in order])))
+        futures = [pool.submit(run, jobs[key], key in kept) for key in order]
+        results = {key: future.result() for key, future in zip(order, futures)}
 
     lines = [
         "Generated by 'make settings-check' (tools/settings_check.py): the core deck (three conversions",
         "at a fixed code, core extracted) at each setting, against gear at reltol 1e-6, vntol 1e-8,",
         "abstol 1e-14 and a 0.1 ns step. Each cell: largest difference of the three held outputs from",
-        f"the reference in mV, and the CPU time of the analysis, with up to {args.j} runs sharing the machine.",
+        "the reference in mV, and the Newton iterations of the transient (ngspice's rusage), which,",
+        "unlike the CPU time, do not depend on what else shares the machine.",
+        *([f"{len(kept)} of the {len(jobs)} runs were kept from an earlier call on the same decks (--reuse)."]
+          if kept else []),
         "",
-        f"{'setting':44s}" + "".join(f"{corner:>20s}" for corner in CORNERS),
+        f"{'setting':44s}" + "".join(f"{corner:>22s}" for corner in CORNERS),
     ]
     for name in SETTINGS:
         cells = []
         for corner in CORNERS:
             reference, _ = results[(corner, "reference")]
-            held, cpu = results[(corner, name)]
+            held, iterations = results[(corner, name)]
             worst = max(abs(a - b) for a, b in zip(held, reference)) * 1e3
-            cells.append(f"{worst:7.3f} mV {cpu:5.0f} s")
-        lines.append(f"{name:44s}" + "".join(f"{cell:>20s}" for cell in cells))
+            cells.append(f"{worst:7.3f} mV {iterations:6d} it")
+        lines.append(f"{name:44s}" + "".join(f"{cell:>22s}" for cell in cells))
     lines.append("")
     lines.append("reference held outputs (V): " + "; ".join(
         f"{corner} " + " ".join(f"{v:.6f}" for v in results[(corner, 'reference')][0]) for corner in CORNERS))

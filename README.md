@@ -119,7 +119,7 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 | alternating full scale against the line | <= 1.5 mV | 0.67 mV | 0.42 mV | 0.62 mV | core extracted, bench `sweep` |
 | offset after calibration | <= 2 mV | 0.90 mV | 1.24 mV | 1.30 mV | core extracted, bench `channel` |
 | offset before calibration (printed only) | none | 23.9 mV | 22.1 mV | 27.3 mV | core extracted, bench `channel` |
-| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.14 mV | | core extracted, bench `channel` |
+| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.16 mV | | core extracted, bench `channel` |
 | calibration time | <= 40 clocks | 23 | 23 | 23 | core extracted with RTL, bench `channel` |
 | output noise (estimate from .noise) | <= 700 uV rms | 433 uV | 255 uV | 451 uV | core extracted, bench `noise` |
 | supply current | <= 500 uA | 204 uA | | | core extracted, bench `channel` |
@@ -137,10 +137,12 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
 phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
 `signoff/pending` lists every row that is not met, with its figure, and the parts not built yet.
-The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, the split of the
-calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt`, and the check
-of the simulator settings against a much tighter run (`make settings-check`) is in
-`doc/settings_check.txt`. Every configuration runs gear at reltol = 5e-5 with device bypass.
+The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
+calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt` (from the run
+at the settings before). Every configuration runs gear at reltol = 5e-5 with device bypass, which
+holds the core deck's outputs within 0.08 mV of a much tighter run at every corner (design log).
+`make settings-check` will write that comparison to `doc/settings_check.txt`; its first whole
+call is still to come.
 
 ![Sweep at tt](doc/sweep_tt.png)
 
@@ -168,7 +170,7 @@ scipy, pytest, matplotlib and gdstk.
 | `make signoff` | the whole sign-off run of both configurations, as CI does it; about an hour on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
-| `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt` |
+| `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt` (not yet run whole) |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
 The times are those of the sign-off run above, where eight simulations shared 8 cores: 15 minutes
