@@ -163,19 +163,20 @@ scipy, pytest, matplotlib and gdstk.
 
 | command | what it does |
 |---|---|
-| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF), the 17-point sweep, the figures, and `build/sweep_tt.png`; about 25 minutes |
+| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF), the 17-point sweep, the figures, and `build/sweep_tt.png`; about 40 minutes |
 | `make test` | the measurement code's tests |
 | `make layout` | the core's GDS in `build/layout/core.gds` |
 | `make bench BENCH=zcd CORNER=slow` | one bench at one corner |
-| `make signoff` | the whole sign-off run of both configurations, as CI does it; about an hour on 8 cores |
+| `make signoff` | the whole sign-off run of both configurations, as CI does it; about two hours on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
 | `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt` (not yet run whole) |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
-The times are those of the sign-off run above, where eight simulations shared 8 cores: 15 minutes
-for the tt channel run, 7 for the tt sweep, 55 for `signoff/gonda.toml` and 2 for
-`signoff/core.toml`.
+The times are those of the clean-clone CI run of the settings commit, where eight simulations
+shared 8 cores: 24 minutes for the tt channel run, 13 for the tt sweep, more than 105 for
+`signoff/gonda.toml` and 4 for `signoff/core.toml`. On the day of the previous sign-off run the
+same machine took 15 and 7 minutes for the first two (design log).
 
 The design notes are in `doc/`: the review of the plan (`doc/design_review.rst`) and the design
 log (`doc/design_log.rst`).
