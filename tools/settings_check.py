@@ -87,8 +87,7 @@ def variant(source, folder, options, step):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
-    for name in ["cells.spice"]:
-        shutil.copy(source / name, folder / name)
+    shutil.copy(source / "cells.spice", folder / "cells.spice")
     spiceinit = source.parent.parent.parent / "spice" / ".spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
 
