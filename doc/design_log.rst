@@ -438,10 +438,11 @@ Simulator settings with the extracted core
 ------------------------------------------
 
 Gear at reltol = 1e-4 had been chosen on the schematic core, where it stayed within 0.04 mV of the
-tight reference. We reran the core deck (three conversions at a fixed code, core extracted, as
-netlisted by ``signoff sim signoff/core.toml core``) at each corner with only the ``.option`` line
-and the step changed, against gear at reltol = 1e-6, vntol = 1e-8, abstol = 1e-14 and a 0.1 ns
-step. Each cell is the largest difference of the three held outputs from that reference:
+tight reference. ``make settings-check`` (``tools/settings_check.py``) reruns the core deck (three
+conversions at a fixed code, core extracted, as netlisted by ``signoff sim signoff/core.toml
+core``) at each corner with only the ``.option`` line and the step changed, against gear at reltol
+= 1e-6, vntol = 1e-8, abstol = 1e-14 and a 0.1 ns step, and writes ``doc/settings_check.txt``.
+Each cell below is the largest difference of the three held outputs from that reference:
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +461,7 @@ step. Each cell is the largest difference of the three held outputs from that re
      - 0.127 mV
    * - gear, reltol = 1e-4, bypass, chgtol = 3e-14
      - 0.167 mV
-     - 0.033 mV
+     - 0.032 mV
      - 0.353 mV
    * - gear, reltol = 5e-5, bypass (now)
      - 0.027 mV
@@ -469,22 +470,20 @@ step. Each cell is the largest difference of the three held outputs from that re
    * - the same with KLU and a 10 ns step, as the channel deck
      - 0.028 mV
      - 0.042 mV
-     - not run
+     - 0.082 mV
    * - the same with KLU and a 1 ns step, as the sweep deck
      - 0.032 mV
      - 0.015 mV
-     - not run
+     - 0.046 mV
 
-The tt and slow cells come from the first call of ``tools/settings_check.py`` (``make
-settings-check``), except slow at reltol = 5e-5, which, like the fast cells, comes from the same
-deck and ``.option`` line run by hand. That first call was stopped before it finished: it read a
-CPU time that its ``rusage`` line does not print, so it would have failed at the end, and it was
-also holding up the CI run. The tool now reads the Newton iteration count instead and can keep
-finished runs (``--reuse``). Its first whole call, which writes ``doc/settings_check.txt`` and
-adds the fast cells of the last two rows, is still to come. So with the core extracted,
-reltol = 1e-4 moved the +200 fF output at fast by 0.16 mV, over the 0.1 mV that C4 allows. A second
-reference at reltol = 1e-5 (vntol 1e-7, abstol 1e-13, 0.1 ns, by hand) agreed with the first within
-0.025 mV at fast, so the miss is the setting's and not the reference's.
+The tool's first call was stopped before it finished: it looked for a CPU time that its
+``rusage`` line does not print, so it would have failed at the end, and it was holding up the CI
+run. It now reads the Newton iteration count (which does not depend on the machine's load) and
+can keep finished runs of the same deck (``--reuse``); the recorded call kept 14 of its 21 runs
+from the first. So with the core extracted, reltol = 1e-4 moved the +200 fF output at fast by
+0.16 mV, over the 0.1 mV that C4 allows. A second reference at reltol = 1e-5 (vntol 1e-7, abstol
+1e-13, 0.1 ns, run by hand on the same deck) agreed with the first within 0.025 mV at fast, so the
+miss is the setting's and not the reference's.
 
 Where the time goes: on the tt channel deck cut to 5 us, written out point by point, the accepted
 time points of one clock bunch into 2 ns windows at about a dozen events (CLK rising, the
@@ -549,7 +548,8 @@ bypass the fast output moved by 0.35 mV on the core deck. It stays at its defaul
 iteration limit changed nothing, so the rejected points are truncation-error rejections, not
 failed Newton solves. Device bypass halves the time spent loading devices at the same points,
 because most devices sit still between the events. Every configuration now runs gear at reltol =
-5e-5 with bypass: on the core deck it stays within 0.08 mV of the reference at every corner, and it
+5e-5 with bypass: on the core deck it stays within 0.082 mV of the reference at every corner, with the channel and
+sweep decks' solver and step too, and it
 costs a quarter more points than reltol = 1e-4, which bypass more than pays for. The whole channel
 deck (29.05 us) at these settings took 20.2, 20.0 and 19.1 min of wall time at tt, slow and fast,
 run three at a time beside two reference runs; at the old settings the tt run had taken 26.8 min
@@ -572,6 +572,11 @@ the day of the previous sign-off run: the old tt channel deck at the old setting
 beside five to eight other runs, where the previous sign-off run had taken 14.9 min for it. So the
 wall times of runs on different days compare only roughly; the iteration counts above do not
 depend on the machine.
+
+The clean-clone ``.ci/run`` of the same commit (for its first hour beside three settings-check
+runs at low priority) took 1 h 52 min of wall
+time and 670 core-minutes: 4 min for ``signoff/core.toml``, 108 min for ``signoff/gonda.toml``,
+23.6 min for the tt channel run and 13.4 min for the tt sweep.
 
 The sign-off run stays far over its budget of 30 (at most 40) minutes and 200 core-minutes, and the
 channel run over its 5 minutes. Three attempts are recorded: the early decision with a shorter deck,

@@ -131,12 +131,12 @@ that covers it.
        1.5 mV, about as much as the calibrated offset at fast.
      - serious
      - Gear at reltol = 5e-5 with device bypass in every configuration. On the core deck with
-       the core extracted (three conversions per corner) it stays within 0.08 mV of a run at
-       reltol = 1e-6 with a 0.1 ns step. Gear at reltol = 1e-4, chosen on the schematic core
-       (0.04 mV), missed by 0.16 mV at fast once the core was extracted.
-     - The comparison of settings with the core extracted in the design log (``make
-       settings-check`` will write it to ``doc/settings_check.txt``; its first whole call is still
-       to come), and the split of the calibrated offset into
+       the core extracted (three conversions per corner) it stays within 0.082 mV of a run at
+       reltol = 1e-6 with a 0.1 ns step, also with the channel and sweep decks' solver and step.
+       Gear at reltol = 1e-4, chosen on the schematic core (0.04 mV), missed by 0.16 mV at fast
+       once the core was extracted.
+     - ``make settings-check`` (``doc/settings_check.txt``), the comparison of settings in the
+       design log, and the split of the calibrated offset into
        trip point, quantisation, mode difference and rest (``make offset-split``,
        ``doc/offset_split.txt``), with the ``offset`` and ``mismatch`` rows at these settings.
    * - C5
@@ -221,6 +221,5 @@ that covers it.
      - serious
      - Gear at reltol = 5e-5 with device bypass in every configuration, which also runs faster.
      - The core deck with the core extracted at every corner against the tight reference (design
-       log, "Simulator settings with the extracted core"). With the channel deck's and the sweep
-       deck's solver and step it was run at tt and slow only; ``make settings-check`` will add
-       fast.
+       log, "Simulator settings with the extracted core"), also with the channel deck's and the
+       sweep deck's solver and step: ``make settings-check`` (``doc/settings_check.txt``).

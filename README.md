@@ -102,8 +102,10 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 
 ## Results
 
-The figures come from one `signoff run signoff/gonda.toml` and one `signoff run signoff/core.toml`
-of this revision on 8 cores, except where the source says otherwise. Every deck that instantiates
+The figures come from the `.ci/run` of a clean clone of the commit that set the simulator settings
+(gear, reltol 5e-5, bypass), which ran `signoff run signoff/gonda.toml` and `signoff run
+signoff/core.toml` on 8 cores, except where the source says otherwise. Later commits change no
+deck, cell or configuration that these runs read. Every deck that instantiates
 `core` simulates its Magic extraction (capacitance only) with the other blocks as schematics with
 junction areas and estimated wire loads. signoff's table labels the rows of a models configuration
 "schematic" even then, so the source column below says which. The vote-noise
@@ -124,7 +126,7 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 | output noise (estimate from .noise) | <= 700 uV rms | 433 uV | 255 uV | 451 uV | core extracted, bench `noise` |
 | supply current | <= 500 uA | 204 uA | | | core extracted, bench `channel` |
 | comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | 0.13 mV | 0.33 mV | schematic, bench `comp` |
-| core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.44 % | core extracted, `signoff/core.toml`, bench `core` |
+| core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.43 % | core extracted, `signoff/core.toml`, bench `core` |
 | core DRC (Magic, KLayout) and LVS | clean | clean | | | layout, `signoff/core.toml` |
 | model agreement | <= 1 mV | not built | | | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
@@ -140,13 +142,13 @@ phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff
 The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
 calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt` (from the run
 at the settings before). Every configuration runs gear at reltol = 5e-5 with device bypass, which
-holds the core deck's outputs within 0.08 mV of a much tighter run at every corner (design log).
-`make settings-check` will write that comparison to `doc/settings_check.txt`; its first whole
-call is still to come.
+holds the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every
+corner, also with the channel and sweep decks' solver and step (`make settings-check`,
+`doc/settings_check.txt`).
 
 ![Sweep at tt](doc/sweep_tt.png)
 
-The plot is the tt sweep of that sign-off run (core extracted), drawn by `python3 -m measure.plot`.
+The plot is the tt sweep (core extracted) of a work-tree sign-off run of the same commit, whose sweep figures equal the CI run's, drawn by `python3 -m measure.plot`.
 
 ## Sign-off
 
@@ -170,12 +172,13 @@ scipy, pytest, matplotlib and gdstk.
 | `make signoff` | the whole sign-off run of both configurations, as CI does it; about two hours on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
-| `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt` (not yet run whole) |
+| `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt`; about 30 minutes on 8 cores |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
 The times are those of the clean-clone CI run of the settings commit, where eight simulations
-shared 8 cores: 24 minutes for the tt channel run, 13 for the tt sweep, more than 105 for
-`signoff/gonda.toml` and 4 for `signoff/core.toml`. On the day of the previous sign-off run the
+shared 8 cores: 24 minutes for the tt channel run, 13 for the tt sweep, 108 for
+`signoff/gonda.toml` and 4 for `signoff/core.toml`, 1 h 52 min and 670 core-minutes for the
+whole `.ci/run`. On the day of the previous sign-off run the
 same machine took 15 and 7 minutes for the first two (design log).
 
 The design notes are in `doc/`: the review of the plan (`doc/design_review.rst`) and the design
