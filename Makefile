@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= channel
 CONFIG := signoff/gonda.toml
 
-.PHONY: all rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check clean
+.PHONY: all rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check model model-records sweeps clean
 
 all: rtl
 
@@ -38,6 +38,23 @@ signoff: rtl layout
 # Splits the calibrated offset of the last sign-off run into its terms, in doc/offset_split.txt.
 offset-split: rtl
 	$(PYTHON) tools/offset_split.py build/signoff/gonda/spec
+
+# MODEL
+# The model bench at every corner: block runs, the model's calibration, the transistors at its code.
+model: rtl layout
+	signoff sim $(CONFIG) model --samples 0
+
+# Long records on the model with each corner's parameters from the last run of the model bench
+# (make model, or MODEL_RUN=build/signoff/gonda/spec after a sign-off run), in
+# doc/model_records.txt. Run outside CI.
+MODEL_RUN ?= build/signoff/gonda.sim.model/spec
+model-records: rtl
+	$(PYTHON) tools/model_records.py $(MODEL_RUN)
+
+# The 17-point transistor sweep at every corner, point by point, in doc/sweep_corners.txt.
+sweeps: rtl layout
+	signoff sim $(CONFIG) sweep --samples 0
+	$(PYTHON) tools/sweep_record.py build/signoff/gonda.sim.sweep/spec
 
 # SIMULATOR SETTINGS
 # Reruns the core deck at each corner with other integration settings against a much tighter

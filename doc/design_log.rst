@@ -584,3 +584,74 @@ KLU without a step cap, and device bypass with the deck one clock shorter. What 
 number of time points at the dozen events of each clock, which the tolerance that holds the
 output to 0.1 mV sets. Fewer events a clock, or fewer devices that switch at them, would need a
 change of the clocking blocks, not of the simulator.
+
+Real-number model against the transistors
+-----------------------------------------
+
+The model bench (``make model``, ``signoff sim signoff/gonda.toml model`` at every corner, core
+extracted) first failed its 1 mV agreement row twice:
+
+- The pedestal was first taken as VH less VO at the instant S crosses half the supply. The S edge
+  kicks VO down before the switch is open, so VO at that instant lay 15 mV under the fine ramp's
+  line, and the model's full-scale outputs came out 15.5 mV high at tt. The pedestal is now taken
+  against the ramp's straight line at S open, which holds the kick and the switch's own charge.
+- The trim charge deck then drove its arrays from an ideal PH2 pulse, starting from a DC operating
+  point, with X held at VCM. The model's trim shift between code 64 and the calibrated code came out
+  7 % high at slow and 5 % low at fast, so the full-scale outputs differed by 1.61 and 1.43 mV
+  (0.21 mV at tt). A copy of the slow channel with a 0 V source in the trim array's X lead showed
+  the array moving 0.69 fC at code 64 where the deck gave 2.73 fC, while code 54 agreed. Driving
+  the deck with the channel's own PH2 waveform brought the bits to the channel's values, and
+  driving X with its own waveform as well moved code 54 against 64 by a further 0.3 fC, to within
+  0.02 fC of the channel. Why the ideal pulse gives other settled charges was not isolated. The
+  deck now takes both waveforms from the 0 fF conversion and integrates up to that conversion's
+  crossing. The bit charges then sit within 1 % of a binary ratio (1.99, 2.52 and 1.56 fC for bit 0
+  at tt, slow and fast).
+
+With both changes (run at this commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's code
+     - Agreement
+     - Transistors at that code, 0 fF
+     - Channel run's code
+   * - tt
+     - 52
+     - 0.13 mV
+     - -0.82 mV
+     - 52
+   * - slow
+     - 53
+     - 0.11 mV
+     - 1.04 mV
+     - 54
+   * - fast
+     - 48
+     - 0.27 mV
+     - 0.53 mV
+     - 49
+
+At slow and fast the model's search ends one code below the channel run's. Both sit within a few
+tenths of a millivolt of a decision threshold there, which is why the row compares the two at one
+code. The model's offset at the channel's code is within 0.16 mV of the channel run's (0.90, 1.24
+and 1.30 mV in the CI run of the settings commit).
+
+The same run's 200 seeded calibrations on the model, with each corner's vote noise (0.47, 0.33 and
+0.50 mV rms a vote), end at most 1.29, 1.16 and 1.26 mV from the comparator's trip point less the
+half step, against the ``vote_noise`` row's 1.4 mV, and the calibrated offset stays within 1.27,
+1.19 and 1.28 mV. These figures hold at each corner's own offset before calibration. The logic
+bench spreads the offset over the whole trim range at the model's design values (0.57 mV a vote)
+and finds a worst residual of 1.50 mV, so a die whose offset falls next to a decision threshold can
+end further off than the corners show. The 1000-seed distributions are in
+``doc/model_records.txt``.
+
+Model parameters in Verilator
+-----------------------------
+
+The model first read its parameters through a task with an ``inout real`` argument. Verilator 5
+returns an array element passed that way as zero, so the levels of the quadratic were all zero,
+every output was NaN, and the logic bench still passed because each comparison with NaN is false.
+The model now returns each value from a function, the logic bench fails a residual that is not a
+number, and the model bench stops on one.

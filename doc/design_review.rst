@@ -55,10 +55,12 @@ that covers it.
        0.5 mV model error moves the model's code by one in about a quarter of the corners and the
        calibrated full-scale outputs differ by 1.2 mV.
      - serious
-     - The model bench sets the model to the transistors' final code with its noise off and
-       compares the full-scale outputs there. It prints separately how far the model's own search
-       lands.
-     - Not built yet: the real-number model and bench ``model`` are on the pending list.
+     - The model bench lets the model calibrate with its noise off, runs the transistor channel
+       at the model's code, and compares the full-scale outputs there. It also prints the
+       transistors' residual at that code.
+     - Row ``model_agreement`` (bench ``model``, every corner, core extracted): 0.13, 0.11 and
+       0.27 mV at tt, slow and fast. At slow and fast the model's code is one below the channel
+       run's, as this case foresaw.
    * - R6
      - A diode-connected pfet_01v8 level shift drops about 0.95 V at ss, -20 C, so the next pair's
        gates sit near 0.55 V, the tails fall into triode and the delay at slow is lost.
@@ -97,9 +99,11 @@ that covers it.
      - The offset budget must carry vote noise at a stated confidence, with the other terms
        tightened to keep 2 mV. The check runs on the noisy model over many seeds with each
        corner's parameters.
-     - Row ``vote_noise`` (bench ``logic``, 200 seeded calibrations of the RTL at each corner's
-       vote noise, limit 1.4 mV). It is met at slow and tt and missed at fast, where it stands on
-       the pending list. The per-corner run on the noisy model waits for the model.
+     - Rows ``vote_noise`` (1.4 mV against the comparator's trip point less the half step) and
+       ``noisy_offset`` (2 mV, every term of the model), bench ``model``: 200 seeded calibrations
+       on the model with each corner's parameters. Met: 1.29, 1.16 and 1.26 mV, and 1.27, 1.19
+       and 1.28 mV at tt, slow and fast. They hold at each corner's own offset. Spread over the
+       whole trim range the logic bench's worst is 1.50 mV (design log).
    * - C1
      - In ``ssw`` the SB-gated pull-down sat on the boosted gate and the VDD-gated device below it,
        so the SB device saw 3.22 V at fast.
@@ -193,8 +197,7 @@ that covers it.
      - serious
      - The vote noise must come down and the systematic terms shrink. A second look at the final
        code was tried and made the worst residual larger (design log), so it was removed.
-     - Row ``vote_noise`` (bench ``logic``, 200 noisy calibrations at each corner's vote noise).
-       It is missed at tt and fast and stands on the pending list.
+     - Row ``vote_noise``, now on the model at each corner (see V1).
    * - A2
      - A rule of no terminal pair above the supply fails every bootstrapped switch, because the
        main switch's gate-to-bulk voltage is 2.44 V at tt.
@@ -206,7 +209,8 @@ that covers it.
      - serious
      - Every run that sets a core figure instantiates ``core``. The noise bench's detector,
        switch and I2 paths now do.
-     - Bench ``noise`` with the core extracted. The model's block runs come with the model.
+     - Bench ``noise`` with the core extracted, and bench ``model``, whose conversion run
+       instantiates ``afe`` and so the extracted core.
    * - X1
      - Crossed corners: at ss with low R and C the blanking RC gives
        24 ns against 35 ns, and at ss, 1.98 V, -20 C the sampling switch's held error bends by
@@ -223,3 +227,17 @@ that covers it.
      - The core deck with the core extracted at every corner against the tight reference (design
        log, "Simulator settings with the extracted core"), also with the channel deck's and the
        sweep deck's solver and step: ``make settings-check`` (``doc/settings_check.txt``).
+   * - X3
+     - The model's trim charges from an ideal PH2 pulse with X held at VCM differ from the
+       channel's by up to 2 fC, so its full-scale outputs missed the transistors' by 1.61 mV at
+       slow.
+     - serious
+     - The charge deck takes PH2 and X from the channel's own 0 fF conversion and integrates up to
+       its crossing.
+     - Row ``model_agreement``; design log, "Real-number model against the transistors".
+   * - X4
+     - A model parameter array read through a task's inout is zero in Verilator, the outputs are
+       NaN, and a residual check with ``>`` passes NaN.
+     - serious
+     - Values are returned from a function, and NaN fails the logic bench and the model bench.
+     - Row ``logic_bench`` (Icarus and Verilator both print the figures).

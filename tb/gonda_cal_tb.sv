@@ -1,4 +1,4 @@
-// Self-checking bench for the offset search against the channel model.
+// Self-checking bench for the offset search against the real-number model of the channel.
 `timescale 1ns / 1ps
 
 module gonda_cal_tb;
@@ -10,10 +10,6 @@ module gonda_cal_tb;
     localparam real RESIDUAL_LIMIT = 1.0 + 1e-9;    // mV, half a trim step
     localparam int  NOISY_SEEDS    = 200;
 
-    // Vote noise at slow, typical and fast (mV rms): the noise and comp_noise benches of the
-    // sign-off run, summed in power.
-    localparam int  CORNERS = 3;
-    real vote_noise_mv [CORNERS] = '{0.32, 0.47, 0.49};
     localparam int  REPORT_LIMIT   = 20;
 
     logic       clk   = 1'b0;
@@ -22,10 +18,12 @@ module gonda_cal_tb;
     logic [6:0] trim;
     logic       calm;
     logic       done;
+    real        cap_ff = 0.0;
+    real        vh;
 
     gonda_cal dut (.clk, .rst_n, .comp, .trim, .calm, .done);
 
-    channel_model channel (.clk, .trim, .calm, .comp);
+    gonda_model channel (.clk, .trim, .calm, .cap_ff, .vh, .comp);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -33,7 +31,6 @@ module gonda_cal_tb;
     int  failures       = 0;
     int  max_cal_clocks = 0;
     real noisy_worst_mv = 0.0;
-    real corner_worst_mv [CORNERS] = '{0.0, 0.0, 0.0};
 
     // Icarus 13 returns 1 for $isunknown of any concatenation, so the outputs are
     // passed through a variable first.
@@ -51,8 +48,21 @@ module gonda_cal_tb;
                      message, offset_mv, comp_offset_mv, trim);
     endtask
 
+    // MODEL SETTINGS
+    // The model's design values put the output at offset + 127 - 2 * code mV, plus 1 mV in
+    // calibration mode, and the detector's offset moves it to the wanted one.
+    task automatic configure(input real offset_mv, input real comp_offset_mv, input bit noisy,
+                             input int unsigned seed);
+        channel.det_offset = 0.0;
+        channel.det_offset = channel.beta
+                           * (offset_mv * 1e-3 - (channel.held(0.0, 7'd64, 1'b0, 1'b0) - channel.vcm) - 1e-3);
+        channel.comp_trip  = comp_offset_mv * 1e-3;
+        channel.noise_on   = noisy;
+        channel.reseed(seed);
+    endtask
+
     // ONE CALIBRATION FROM RESET
-    task automatic run_case(input real offset_mv, input real comp_offset_mv, input real noise_mv,
+    task automatic run_case(input real offset_mv, input real comp_offset_mv, input bit noisy,
                             input int unsigned seed, input bit check_residual,
                             output real residual_mv);
         int         clocks;
@@ -62,7 +72,7 @@ module gonda_cal_tb;
 
         failed = 0;
         reason = "";
-        channel.configure(offset_mv, comp_offset_mv, noise_mv, seed);
+        configure(offset_mv, comp_offset_mv, noisy, seed);
 
         // Reset is asserted and released in the low phase, well away from either edge.
         @(negedge clk);
@@ -105,8 +115,8 @@ module gonda_cal_tb;
             end
         end
 
-        residual_mv = offset_mv + real'(127 - 2 * int'(final_trim)) - comp_offset_mv;
-        if (check_residual && magnitude(residual_mv) > RESIDUAL_LIMIT) begin
+        residual_mv = (channel.held(0.0, final_trim, 1'b0, 1'b0) - channel.vcm - channel.comp_trip) * 1e3;
+        if (check_residual && !(magnitude(residual_mv) <= RESIDUAL_LIMIT)) begin  // NaN fails too
             failed = 1;
             reason = $sformatf("residual %0.3f mV", residual_mv);
         end
@@ -125,38 +135,32 @@ module gonda_cal_tb;
 
         // EVERY WHOLE MILLIVOLT
         for (int millivolts = -127; millivolts <= 127; millivolts++)
-            run_case(real'(millivolts), 0.0, 0.0, 1, 1, residual_mv);
+            run_case(real'(millivolts), 0.0, 1'b0, 1, 1, residual_mv);
 
         // FRACTIONAL OFFSETS
         for (int k = 0; k <= 100; k++)
-            run_case(-126.8 + 2.53 * k, 0.0, 0.0, 1, 1, residual_mv);
+            run_case(-126.8 + 2.53 * k, 0.0, 1'b0, 1, 1, residual_mv);
 
         // COMPARATOR OFFSET
         // The search settles on the comparator threshold, so the residual is taken from it.
         for (int k = -10; k <= 10; k++) begin
-            run_case(12.0 * k + 0.3, 0.45, 0.0, 1, 1, residual_mv);
-            run_case(12.0 * k - 0.7, -0.45, 0.0, 1, 1, residual_mv);
+            run_case(12.0 * k + 0.3, 0.45, 1'b0, 1, 1, residual_mv);
+            run_case(12.0 * k - 0.7, -0.45, 1'b0, 1, 1, residual_mv);
         end
 
         // VOTE NOISE
-        // Offsets are spread over the trim range by a fixed hash of the seed.
-        for (int corner = 0; corner < CORNERS; corner++) begin
-            for (int seed = 1; seed <= NOISY_SEEDS; seed++) begin
-                draw = seed * 32'd2654435761;
-                offset_mv = -120.0 + 240.0 * real'(draw >> 8) / 16777216.0;
-                run_case(offset_mv, 0.0, vote_noise_mv[corner], seed, 0, residual_mv);
-                if (magnitude(residual_mv) > corner_worst_mv[corner])
-                    corner_worst_mv[corner] = magnitude(residual_mv);
-            end
-            if (corner_worst_mv[corner] > noisy_worst_mv) noisy_worst_mv = corner_worst_mv[corner];
+        // The model's own noise at its design values. The protocol is checked on every seed; the
+        // residual is printed only, because the model bench holds it at each corner.
+        for (int seed = 1; seed <= NOISY_SEEDS; seed++) begin
+            draw = seed * 32'd2654435761;
+            offset_mv = -120.0 + 240.0 * real'(draw >> 8) / 16777216.0;
+            run_case(offset_mv, 0.0, 1'b1, seed, 0, residual_mv);
+            if (magnitude(residual_mv) > noisy_worst_mv) noisy_worst_mv = magnitude(residual_mv);
         end
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $display("max_cal_clocks = %0d", max_cal_clocks);
-        $display("noisy_worst_residual_slow_mv = %0.3f", corner_worst_mv[0]);
-        $display("noisy_worst_residual_tt_mv = %0.3f", corner_worst_mv[1]);
-        $display("noisy_worst_residual_fast_mv = %0.3f", corner_worst_mv[2]);
         $display("noisy_worst_residual_mv = %0.3f", noisy_worst_mv);
         $display("bench_complete = 1");
         $finish;

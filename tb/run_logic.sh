@@ -4,7 +4,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build}/logic
 rtl=$root/rtl/gonda_cal.sv
-bench=("$root/tb/gonda_cal_tb.sv" "$root/tb/channel_model.sv" "$rtl")
+bench=("$root/tb/gonda_cal_tb.sv" "$root/model/gonda_model.sv" "$rtl")
 
 rm -rf "$out"
 mkdir -p "$out"

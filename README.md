@@ -100,6 +100,37 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 | held output VH | 0.33 | | 1.27 | V |
 | load on VH | | 0.1 | | pF |
 
+## Real-number model
+
+`model/gonda_model.sv` converts once a clock with the same ports as the channel (CLK, TRIM, CALM,
+COMP, plus the sensor's dC and the held output as reals), so `rtl/gonda_cal.sv` runs against it
+unchanged. A conversion is
+
+    VX0 = out_ref + gain * dC + trim(code)         (calibration mode: cal_ref + trim(code))
+    VH  = VX0 - slope(VX0) * delay(VX0) + pedestal(VX0) + noise
+
+where VX0 is VO when X crosses VCM, `trim(code) = -(sum of the set bits' charge - bit 6's) / Cf`, the
+fine-ramp overshoot is the fine slope I2/C_VO times the delay from the crossing to S open, and the
+pedestal is what VH gains on that ramp's line when S opens. The level-dependent terms are
+quadratics through three measured levels. Noise is seeded: kT/C of X (sqrt(kT C_X)/Cf), the hold
+capacitor, the detector and the other terms at VO, and the comparator's own noise on each vote,
+whose trip point is the comparator's systematic offset.
+
+The `model` bench (`model/bench.py`) takes every parameter from block runs at its corner, through
+the kit header and cells that signoff hands it:
+
+| parameter | run |
+|---|---|
+| out_ref, gain, Cf, slope, delay, pedestal, beta, cal_ref | `model/conversion.sp`: the channel at code 64, core extracted, -200, 0 and +200 fF and one conversion in calibration mode |
+| bit charges, calibration unit | `model/trim_charge.sp`: nine trim arrays driven by the 0 fF conversion's own X and PH2, integrated up to the crossing |
+| comparator trip point and noise | `benches/comp.sp`, `benches/comp_noise.sp` |
+| C_X, hold, detector and other noise | `benches/noise.sp` (core extracted) |
+
+The bench then lets the model calibrate with its noise off, runs the transistor channel at the
+model's code for -200, 0 and +200 fF, and prints `agreement_mv`, the larger difference of the two
+full-scale outputs. It also runs 200 seeded calibrations with the noise on. The logic bench
+(`tb/gonda_cal_tb.sv`) runs the RTL around the same model at its design values.
+
 ## Results
 
 The figures come from the `.ci/run` of a clean clone of the commit that set the simulator settings
@@ -108,9 +139,8 @@ signoff/core.toml` on 8 cores, except where the source says otherwise. Later com
 deck, cell or configuration that these runs read. Every deck that instantiates
 `core` simulates its Magic extraction (capacitance only) with the other blocks as schematics with
 junction areas and estimated wire loads. signoff's table labels the rows of a models configuration
-"schematic" even then, so the source column below says which. The vote-noise
-figures come from the logic bench with the vote noise of that sign-off run. The real-number model is
-not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff,
+"schematic" even then, so the source column below says which. The model rows come from `make model`
+(bench `model` at every corner) on the commit that added the model. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff,
 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | source |
@@ -128,9 +158,12 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 | comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | 0.13 mV | 0.33 mV | schematic, bench `comp` |
 | core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.43 % | core extracted, `signoff/core.toml`, bench `core` |
 | core DRC (Magic, KLayout) and LVS | clean | clean | | | layout, `signoff/core.toml` |
-| model agreement | <= 1 mV | not built | | | |
+| model agreement, calibrated full scale | <= 1 mV | 0.13 mV | 0.11 mV | 0.27 mV | model against the transistors (core extracted) at the model's code, bench `model` |
+| INL, 1001 points (printed only) | | 0.78 mV | 0.32 mV | 0.31 mV | model, `make model-records` |
+| SNDR, full-scale sine, 4096 conversions (printed only) | | 53.4 dB | 58.1 dB | 56.4 dB | model with noise, `make model-records` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
-| worst noisy calibration, 200 seeds (project row) | <= 1.4 mV | 1.62 mV, missed | 1.28 mV | 1.62 mV, missed | RTL with each corner's vote noise, bench `logic` |
+| worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.29 mV | 1.16 mV | 1.26 mV | model with each corner's parameters, bench `model` |
+| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.27 mV | 1.19 mV | 1.28 mV | model with each corner's parameters, bench `model` |
 | sampling-switch device voltage margin (project row) | >= 0 V | -0.12 V, missed | -0.13 V, missed | -0.04 V, missed | schematic, bench `ssw` |
 | flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.60 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
 | INL at 2 MS/s (stretch) | <= 1.5 mV | 857 mV, missed | | | core extracted, bench `sweep_2ms` |
@@ -139,7 +172,9 @@ not built yet. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
 The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
 phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
 `signoff/pending` lists every row that is not met, with its figure, and the parts not built yet.
-The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
+The long records on the model (`make model-records`: a 1001-point sweep, a 4096-point spectrum and
+1000 seeded calibrations at each corner) are in `doc/model_records.txt`, and the 17-point transistor
+sweep of every corner point by point (`make sweeps`) in `doc/sweep_corners.txt`. The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
 calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt` (from the run
 at the settings before). Every configuration runs gear at reltol = 5e-5 with device bypass, which
 holds the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every
@@ -172,6 +207,9 @@ scipy, pytest, matplotlib and gdstk.
 | `make signoff` | the whole sign-off run of both configurations, as CI does it; about two hours on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
+| `make model` | the model bench at every corner: block runs, the model's calibration and the transistors at its code; about 15 minutes on 3 cores |
+| `make model-records` | long records on the model (1001-point sweep, 4096-point spectrum, 1000 seeded calibrations) at each corner's parameters, into `doc/model_records.txt` |
+| `make sweeps` | the 17-point transistor sweep at every corner, into `doc/sweep_corners.txt`; about 12 minutes on 3 cores |
 | `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt`; about 30 minutes on 8 cores |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
