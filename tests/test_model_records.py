@@ -55,7 +55,7 @@ def test_silent_record_fails():
 # OFFSETS
 def offset_log(values):
     lines = [f"seed {i + 1} code 52 clocks 23 done 1 offset {v}" for i, v in enumerate(values)]
-    return "\n".join(lines + ["records_complete = 1"])
+    return "\n".join(lines + ["bench_complete = 1"])
 
 
 @pytest.mark.parametrize("values", [[0.5e-3, -2.5e-3, 1.0e-3], [-2.5e-3, 1.0e-3, 0.5e-3]])
@@ -68,7 +68,7 @@ def test_worst_offset_in_either_order(values):
 
 
 def test_unfinished_offsets_fail():
-    text = offset_log([0.5e-3]).replace("records_complete = 1", "")
+    text = offset_log([0.5e-3]).replace("bench_complete = 1", "")
     with pytest.raises(model_records.RecordError):
         model_records.offsets(text, "case")
 
@@ -81,7 +81,7 @@ def test_garbled_offset_line_fails():
 
 def test_nan_point_fails():
     with pytest.raises(model_records.RecordError):
-        model_records.points("point 0.0 nan\nrecords_complete = 1\n", "case")
+        model_records.points("point 0.0 nan\nbench_complete = 1\n", "case")
 
 
 # PARAMETERS

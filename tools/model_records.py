@@ -49,7 +49,7 @@ def points(text, source):
             if len(words) != 3:
                 raise RecordError(f"{source}: unreadable line {line!r}")
             found.append((float(words[1]), float(words[2])))
-    if "records_complete = 1" not in text:
+    if "bench_complete = 1" not in text:
         raise RecordError(f"{source}: the record did not finish")
     if not found:
         raise RecordError(f"{source}: no points")
@@ -99,7 +99,7 @@ def offsets(text, source):
             rows.append([float(value) for value in match.groups()])
         elif line.startswith("seed "):
             raise RecordError(f"{source}: unreadable line {line!r}")
-    if "records_complete = 1" not in text or not rows:
+    if "bench_complete = 1" not in text or not rows:
         raise RecordError(f"{source}: the record did not finish")
     data = np.array(rows)
     offset_mv = 1e3 * data[:, 4]
@@ -122,7 +122,7 @@ def offsets(text, source):
 
 # MODEL RUNS
 def build(folder):
-    sources = [ROOT / "model/records_tb.sv", ROOT / "model/gonda_model.sv", ROOT / "rtl/gonda_cal.sv"]
+    sources = [ROOT / "model/model_tb.sv", ROOT / "model/gonda_model.sv", ROOT / "rtl/gonda_cal.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "records.vvp", *map(str, sources)],
                           cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
