@@ -6,8 +6,8 @@ Gonda comparator trip point at VH
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vidd vdd vddc 0
-ibias vdd vbc 2.5u
-xmbias vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias vdd ibias 10u
+xbias ibias vbn vbnc vbp vbpc vbz vbc vdd 0 bias
 
 * REFERENCE
 vcmsrc cmsrc 0 0.8

@@ -69,7 +69,7 @@ vcf cf_top 0 pwl(0 0 1u 1)
 xcf cf_top 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * CHANNEL
-xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 calm comp afe
+xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 calm comp vote afe
 
 .control
 set num_threads=1

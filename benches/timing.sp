@@ -15,7 +15,7 @@ rdet det_src det 1k
 cdet det 0 5f
 
 * DEVICES UNDER TEST
-xphase clk ph1 ph1b ph2 ph2b strobe vdd 0 phasegen
+xphase clk ph1 ph1b ph2 ph2b strobe vote vdd 0 phasegen
 xramp ph2 det p e1 e1b e2 e2b s sb vdd 0 rampctl
 
 * LOADS
@@ -25,6 +25,7 @@ cph1b ph1b 0 40f
 cph2 ph2 0 120f
 cph2b ph2b 0 40f
 cstrobe strobe 0 30f
+cvote vote 0 10f
 cp p 0 20f
 ce1 e1 0 25f
 ce1b e1b 0 25f
@@ -35,7 +36,7 @@ csb sb 0 15f
 
 .control
 set num_threads=1
-save v(ph1) v(ph2) v(strobe) v(p) v(e1) v(e2) v(s) v(det) v(xramp.blank_done) v(vdd)
+save v(ph1) v(ph2) v(strobe) v(vote) v(p) v(e1) v(e2) v(s) v(det) v(xramp.blank_done) v(vdd)
 tran 0.05n 2.6u
 meas tran vdd_v find v(vdd) at=0.1u
 let half = vdd_v/2
@@ -46,10 +47,13 @@ meas tran ph1_rise when v(ph1)=half rise=1 from=0.9u
 meas tran ph1_fall when v(ph1)=half fall=1 from=1.4u
 meas tran ph2_rise when v(ph2)=half rise=1 from=1.4u
 meas tran strobe_rise when v(strobe)=half rise=1 from=0.9u
+meas tran vote_rise when v(vote)=half rise=1 from=0.9u
 let nonoverlap_rise_ns = (ph1_rise - ph2_fall)*1e9
 let nonoverlap_fall_ns = (ph2_rise - ph1_fall)*1e9
 let nonoverlap_ns = min(nonoverlap_rise_ns, nonoverlap_fall_ns)
 let strobe_ns = (strobe_rise - ph1_rise)*1e9
+let vote_ns = (vote_rise - ph1_rise)*1e9
+let vote_after_strobe_ns = (vote_rise - strobe_rise)*1e9
 
 * ramp control
 meas tran p_rise when v(p)=half rise=1 from=1.4u
@@ -75,7 +79,7 @@ let false_rise_ignored = 0
 if e1_fall > 1.64e-6
   let false_rise_ignored = 1
 end
-print nonoverlap_ns strobe_ns preset_ns s_after_preset_ns blank_ns e1_ns det_to_s_ns e1_after_crossing_ns false_rise_ignored s_outside_ph2_mv
+print nonoverlap_ns strobe_ns vote_ns vote_after_strobe_ns preset_ns s_after_preset_ns blank_ns e1_ns det_to_s_ns e1_after_crossing_ns false_rise_ignored s_outside_ph2_mv
 echo "bench_complete = 1"
 .endc
 .end

@@ -1,11 +1,12 @@
-zcd: coarse then fine crossing of X through VCM
+zcd: coarse then fine crossing of X through VCM, detector of the drawn core
 .param vdd=1.8
+.include ../cells/core.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vddz vdd vddz 0
-ibz vdd vbz 2.5u
-xmbz vbz vbz 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias vdd ibias 10u
+xbias ibias vbn_unused vbnc vbp_unused vbpc vbz vbc_unused vdd 0 bias
 
 * REFERENCE
 vcm vcm0 0 0.8
@@ -19,7 +20,11 @@ rx xs x 1k
 cx x 0 5.85p
 
 * DEVICE UNDER TEST
-xdut x vcm det vbz vddz 0 zcd
+* The sources are held off (VBP at VDD, VBN at VSS, E1, E2, P and S low), so the core's supply
+* current is the detector's alone.
+xdut x vcm vo vh det 0 0 vdd 0 vdd 0 vdd 0 vbnc vdd vbpc vbz vddz 0 core
+rvo vo vcm0 100k
+rvh vh vcm0 1meg
 
 * LOAD
 xload det 0 0 vdd vdd dout sky130_fd_sc_hd__inv_2

@@ -3,8 +3,8 @@ zcd_noise: input-referred noise of the detector from .noise
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-ibz vdd vbz 2.5u
-xmbz vbz vbz 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias vdd ibias 10u
+xbias ibias vbn vbnc vbp vbpc vbz vbc vdd 0 bias
 
 * INPUTS
 * The source resistors are noiseless, because their kT/C on X belongs to the charge amplifier.

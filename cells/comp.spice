@@ -40,7 +40,7 @@ xmpkn VCM park vip VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad={w*0.29} as=
 xmpkp VCM parkb vip VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 
 * PREAMPLIFIER
-xmtail tail VBC VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 8 x 2.5 uA
+xmtail tail VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} m=8  $ 8 x 2.5 uA in reference units, since one w = 16 device copies 14 % long
 xminp pm vip tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ gm/ID 18 to 23, Vgs 0.58 V at slow
 xminm pp VCM tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ separate instance for mismatch
 xmldm pm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ Vsg 0.76 V at slow leaves the tail 0.18 V

@@ -7,7 +7,7 @@ xmp1on VO E1B i1d VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={w*0.29} as={w*0.29}
 xmp1off VSS E1 i1d VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ dump keeps the source on between ramps
 
 * I2 FINE SOURCE
-xmn2 i2c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 3 uA, a little above the reference density for its lower drain voltage
+xmn2 i2c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 3 uA: wider than the w = 2 reference units copy a little long
 xmn2c i2d VBNC i2c VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ cascode for the 3 percent flatness over the output range
 xmn2on VO E2 i2d VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ steering switch, small to limit kick on VO
 xmn2off VDD E2B i2d VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}

@@ -1,4 +1,4 @@
-.subckt phasegen CLK PH1 PH1B PH2 PH2B STROBE VDD VSS
+.subckt phasegen CLK PH1 PH1B PH2 PH2B STROBE VOTE VDD VSS
 
 * CLOCK INPUT
 xclkb CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
@@ -32,4 +32,12 @@ xd3a strobe_rc VSS VSS VDD VDD strobe_rc_b sky130_fd_sc_hd__inv_1
 xd3b strobe_rc_b VSS VSS VDD VDD strobe_late sky130_fd_sc_hd__inv_1
 xs ph1_raw strobe_late VSS VSS VDD VDD strobe_raw sky130_fd_sc_hd__and2_1
 xso strobe_raw VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2
+
+* VOTE
+* 100 kohm and 206 fF put VOTE about 15 ns after STROBE, once the comparator's latch has settled,
+* and more than 400 ns before PH1 falls, so a new trim code lands while X is still in reset.
+xr4 strobe_raw vote_rc VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm
+xc4 vote_rc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xd4 vote_rc VSS VSS VDD VDD vote_rc_b sky130_fd_sc_hd__inv_1
+xvo vote_rc_b VSS VSS VDD VDD VOTE sky130_fd_sc_hd__inv_2
 .ends

@@ -488,7 +488,7 @@ coarse_steer = Row(["VSS", ("E1", 0.15), "i1d", ("E1B", 0.15), "VO", ("E1B", 0.1
                    "p", top=["i1d", "VO", "E1B"], bottom=["VSS", "E1", "VDD"],
                    bars=[("t", "E1B", 0, "m1", None), ("b", "E1", 2, "m1", None)], tap="VDD")
 # The dummy on the drain side is tied to i2c, to avoid a second device from i2c to VSS.
-fine = Row(["VSS", ("VSS", 2), "VSS", ("VBN", 2), "i2c", ("i2c", 2), "i2c"], 3, "n", top=["i2c"],
+fine = Row(["VSS", ("VSS", 2), "VSS", ("VBN", 2), "i2c", ("i2c", 2), "i2c"], 2.6, "n", top=["i2c"],
            bottom=["VSS", "VBN"], bars=[("b", "VBN", 2, "m1", [1]), ("t", "VSS", 0, "li", [0]),
                                        ("t", "i2c", 3, "li", [2])], tap="VSS")
 fine_cascode = Row(["i2c", ("VBNC", 1), "i2d"], 2.4, "n", top=["i2d"], bottom=["i2c", "VBNC", "VSS"],

@@ -7,10 +7,15 @@ module gonda_model (
     input  logic       calm,
     input  real        cap_ff,   // sensor dC
     output real        vh,       // held output
-    output logic       comp
+    output logic       comp,
+    output logic       vote      // clocks the logic inside PH1, after the comparator has decided
 );
 
     localparam time STROBE_DELAY = 30ns;  // comparator decision after PH1 rises
+    localparam time VOTE_DELAY   = 45ns;  // logic clock after PH1 rises
+
+    logic [6:0] held_code;                // trim code of the last conversion
+    logic [6:0] comp_code;                // trim code of the conversion that comp decided
 
     // PARAMETERS
     // Defaults are the design values at typical. The model bench reads every one of them from
@@ -70,6 +75,7 @@ module gonda_model (
         if ($value$plusargs("seed=%d", seed)) reseed(seed);
         vh   = vcm;
         comp = 1'b0;
+        vote = 1'b0;
     end
 
     // Each value is returned, because an array element passed to a task's inout comes back as zero
@@ -144,15 +150,28 @@ module gonda_model (
     endfunction
 
     // CONVERSION IN PH2
-    always @(negedge clk)
+    // The plates take the code at the start of PH2. The logic writes trim only on VOTE, which is
+    // inside PH1, so this edge never shares a time step with a new code.
+    always @(negedge clk) begin
+        held_code = trim;
         vh = held(cap_ff, trim, calm, noise_on);
+    end
 
-    // VOTE
+    // COMPARATOR
     // The comparator strobes early in PH1 on the level held in the PH2 before.
     always @(posedge clk) begin
         real threshold;
         threshold = vcm + comp_trip + gaussian(comp_noise, noise_on);
-        #STROBE_DELAY comp = (vh > threshold);
+        #STROBE_DELAY;
+        comp      = (vh > threshold);
+        comp_code = held_code;
     end
+
+    // VOTE
+    always @(posedge clk)
+        #VOTE_DELAY vote = 1'b1;
+
+    always @(negedge clk)
+        vote = 1'b0;
 
 endmodule

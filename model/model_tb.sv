@@ -13,12 +13,13 @@ module gonda_model_tb;
     logic [6:0] trim;
     logic       calm;
     logic       done;
+    logic       vote;
     real        cap_ff = 0.0;
     real        vh;
 
-    gonda_cal dut (.clk, .rst_n, .comp, .trim, .calm, .done);
+    gonda_cal dut (.clk(vote), .rst_n, .comp, .trim, .calm, .done);
 
-    gonda_model channel (.clk, .trim, .calm, .cap_ff, .vh, .comp);
+    gonda_model channel (.clk, .trim, .calm, .cap_ff, .vh, .comp, .vote);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -35,7 +36,7 @@ module gonda_model_tb;
         #(PERIOD / 4) rst_n = 1'b1;
         clocks = 0;
         while (done !== 1'b1 && clocks < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
+            @(posedge vote);
             #1;
             clocks++;
         end

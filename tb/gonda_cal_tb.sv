@@ -3,14 +3,16 @@
 
 module gonda_cal_tb;
 
-    localparam time PERIOD         = 1000ns;
-    localparam int  CLOCK_LIMIT    = 32;            // reset release to done
-    localparam int  TIMEOUT_CLOCKS = 80;
-    localparam int  HOLD_CLOCKS    = 10;            // watched after done
-    localparam real RESIDUAL_LIMIT = 1.0 + 1e-9;    // mV, half a trim step
-    localparam int  NOISY_SEEDS    = 200;
+    localparam time PERIOD           = 1000ns;
+    localparam int  CLOCK_LIMIT      = 23;            // 2 synchroniser edges and 7 steps of at most 3 votes
+    localparam int  NOISELESS_CLOCKS = 16;            // every step decided by its first two votes
+    localparam int  SYNC_CLOCKS      = 2;
+    localparam int  TIMEOUT_CLOCKS   = 80;
+    localparam int  HOLD_CLOCKS      = 10;            // watched after done
+    localparam real RESIDUAL_LIMIT   = 1.0 + 1e-9;    // mV, half a trim step
+    localparam int  NOISY_SEEDS      = 200;
 
-    localparam int  REPORT_LIMIT   = 20;
+    localparam int  REPORT_LIMIT     = 20;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -18,19 +20,21 @@ module gonda_cal_tb;
     logic [6:0] trim;
     logic       calm;
     logic       done;
+    logic       vote;
     real        cap_ff = 0.0;
     real        vh;
 
-    gonda_cal dut (.clk, .rst_n, .comp, .trim, .calm, .done);
+    gonda_cal dut (.clk(vote), .rst_n, .comp, .trim, .calm, .done);
 
-    gonda_model channel (.clk, .trim, .calm, .cap_ff, .vh, .comp);
+    gonda_model channel (.clk, .trim, .calm, .cap_ff, .vh, .comp, .vote);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    int  cases          = 0;
-    int  failures       = 0;
-    int  max_cal_clocks = 0;
-    real noisy_worst_mv = 0.0;
+    int  cases                = 0;
+    int  failures             = 0;
+    int  max_cal_clocks       = 0;
+    int  noiseless_max_clocks = 0;
+    real noisy_worst_mv       = 0.0;
 
     // Icarus 13 returns 1 for $isunknown of any concatenation, so the outputs are
     // passed through a variable first.
@@ -85,11 +89,18 @@ module gonda_cal_tb;
         #(PERIOD / 4) rst_n = 1'b1;
 
         // SEARCH
+        // The trim code is read at the VOTE edge itself, before the logic's update lands.
         clocks = 0;
         while (done !== 1'b1 && clocks < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
-            #1;
+            @(posedge vote);
             clocks++;
+            if (clocks > SYNC_CLOCKS && channel.comp_code !== trim) begin
+                failed = 1;
+                reason = $sformatf("vote %0d converted at code %0d, trial code %0d", clocks,
+                                   channel.comp_code, trim);
+            end
+
+            #1;
             if (unknown({trim, calm, done})) begin
                 failed = 1;
                 reason = "unknown output during search";
@@ -104,10 +115,19 @@ module gonda_cal_tb;
             reason = $sformatf("done after %0d clocks", clocks);
         end
 
+        // Without noise the conversions of a step give the same output, so its first two votes agree.
+        if (!noisy) begin
+            if (clocks > noiseless_max_clocks) noiseless_max_clocks = clocks;
+            if (clocks != NOISELESS_CLOCKS) begin
+                failed = 1;
+                reason = $sformatf("noiseless calibration done after %0d clocks", clocks);
+            end
+        end
+
         // AFTER DONE
         final_trim = trim;
         repeat (HOLD_CLOCKS) begin
-            @(posedge clk);
+            @(posedge vote);
             #1;
             if (unknown({trim, calm, done}) || trim !== final_trim || calm !== 1'b0 || done !== 1'b1) begin
                 failed = 1;
@@ -161,6 +181,7 @@ module gonda_cal_tb;
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $display("max_cal_clocks = %0d", max_cal_clocks);
+        $display("noiseless_cal_clocks_max = %0d", noiseless_max_clocks);
         $display("noisy_worst_residual_mv = %0.3f", noisy_worst_mv);
         $display("bench_complete = 1");
         $finish;

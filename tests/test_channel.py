@@ -36,7 +36,8 @@ def swap_conversions(text, first, second):
 
 
 # Known answer: VCM 0.9 V, Cf 1 pF, Vexc 1 V; done 31.4 clocks after release;
-# conversions at -200, 0 and +200 fF are 1.2, 0.8 and -3.1 mV off the ideal.
+# conversions at -200, 0 and +200 fF are 1.2, 0.8 and -3.1 mV off the ideal; the first
+# conversion after DONE (the third of those printed) is 0.7 mV above the later one at 0 fF.
 EXPECTED = {
     "cal_clocks": 32,
     "offset_before_mv": 43.7,
@@ -49,6 +50,8 @@ EXPECTED = {
     "e2_ns": 120.0,
     "ph2_slack_ns": 140.5,
     "blank_margin_ns": 21.5,
+    "trim_margin_ns": 430.5,
+    "first_normal_diff_mv": 0.7,
 }
 
 
@@ -108,9 +111,44 @@ def test_single_conversion_is_enough():
     kept = [line for line in good_text().splitlines() if not re.match(r"\w+_[23]\s", line)]
     text = set_value("\n".join(kept), "conv_dc_ff_1", 0.0)
     text = set_value(text, "conv_vh_1", 0.8985)
+    text = set_value(text, "after_done_ph2_s_1", "3.350000e-05")
     result = channel.measure(SpiceLog(text))
     assert result["offset_after_signed_mv"] == pytest.approx(-1.5, abs=1e-3)
     assert result["fs_error_mv"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_offset_before_at_another_code_fails():
+    text = set_value(good_text(), "before_code", "6.500000e+01")
+    with pytest.raises(LogError, match="reset code"):
+        channel.measure(SpiceLog(text))
+
+
+def test_too_few_trim_lines_fail():
+    text = set_value(good_text(), "trim_lines_changed", "6.000000e+00")
+    with pytest.raises(LogError, match="trim lines"):
+        channel.measure(SpiceLog(text))
+
+
+def test_missing_trim_margin_fails():
+    text = good_text().replace("trim_margin_ns ", "trim_margin_x ")
+    with pytest.raises(LogError, match="trim_margin_ns"):
+        channel.measure(SpiceLog(text))
+
+
+@pytest.mark.parametrize("start", ["3.300000e-05", "3.405000e-05"])
+def test_no_conversion_after_done_fails(start):
+    text = set_value(good_text(), "after_done_ph2_s_3", start)
+    with pytest.raises(LogError, match="between DONE"):
+        channel.measure(SpiceLog(text))
+
+
+def test_first_conversion_after_done_is_the_earliest():
+    text = set_value(good_text(), "after_done_ph2_s_2", "3.360000e-05")
+    text = set_value(text, "after_done_vh_2", "9.000000e-01")
+    assert channel.measure(SpiceLog(text))["first_normal_diff_mv"] == pytest.approx(0.7, abs=1e-6)
+    text = set_value(good_text(), "after_done_ph2_s_1", "3.360000e-05")
+    text = set_value(text, "after_done_ph2_s_3", "3.150000e-05")
+    assert channel.measure(SpiceLog(text))["first_normal_diff_mv"] == pytest.approx(49.2, abs=1e-6)
 
 
 # COMMAND LINE

@@ -146,3 +146,13 @@ def test_simplify_keeps_corners_only():
     assert kept == [0, 50, 100]
     bumpy = values + np.where(np.arange(101) == 20, 1e-3, 0.0)
     assert 20 in bench.simplify(times, bumpy, 1e-4)
+
+
+# MODEL ON ITS DESIGN VALUES
+def test_model_calibrates_in_sixteen_clocks(tmp_path):
+    # Every noiseless step is decided by its first two votes, after the two synchroniser edges.
+    model = bench.run_model({}, tmp_path)
+    assert model["model_cal_clocks"] == 16
+    assert model["noisy_not_done"] == 0
+    assert 16 <= model["noisy_max_cal_clocks"] <= 23
+    assert abs(model["model_offset_mv"]) <= 1.0 + 1e-9

@@ -95,3 +95,12 @@ def test_parameters_read():
             "cf_replica_pf = 0.999\nvexc_v = 1\nagreement_mv = 0.2\n")
     values = model_records.parameters(text, "case")
     assert values["param_gain"] == -0.002 and "agreement_mv" not in values
+
+
+# MODEL RUNS
+def test_offset_records_on_design_values(tmp_path):
+    model_records.build(tmp_path)
+    text = model_records.simulate(tmp_path, {}, "+mode=offsets", "+seeds=20")
+    result = model_records.offsets(text, "design values")
+    assert result["seeds"] == 20 and result["not_done"] == 0
+    assert 16 <= result["max_clocks"] <= 23
