@@ -14,7 +14,7 @@ deps: build/deps.stamp
 
 build/deps.stamp: requirements.txt
 	mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
 	touch $@
 
 # LOGIC

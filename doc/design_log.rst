@@ -655,3 +655,113 @@ returns an array element passed that way as zero, so the levels of the quadratic
 every output was NaN, and the logic bench still passed because each comparison with NaN is false.
 The model now returns each value from a function, the logic bench fails a residual that is not a
 number, and the model bench stops on one.
+
+One vote a clock
+----------------
+
+The calibration logic ran on CLK's rising edge, while the comparator strobes about 30 ns into PH1
+on the conversion of the PH2 before. A vote therefore reached the logic two clocks after its trial
+code, every step spent a clock that decided nothing, and a calibration took 23 clocks. Moving the
+logic to CLK's fall would not have helped: outside PH2 a clear bit's plate sits at VTRH and a set
+bit's at VTRL, so a code that arrives after X's reset has opened moves those plates and back, and
+the first conversion of each new code loses the charge of every changed bit.
+
+The phase generator now makes VOTE, STROBE delayed by 100 kohm and 206 fF, and the logic runs on
+it. Each VOTE edge takes the vote of the conversion just made and sets the next trial code while X
+is still in reset. The timing bench puts VOTE 42, 57 and 33 ns after PH1 rises at tt, slow and
+fast, 11 to 19 ns after STROBE. A calibration whose steps are each decided by their first two votes
+takes 16 clocks, and every channel run so far took 16. The model got the same VOTE output, and the
+logic bench now checks that every noise-free calibration takes 16 clocks and that each vote comes
+from a conversion at the code that the logic presents at that edge. Two broken copies of the model
+(logic on CLK's fall in the conversion's time step, and plates taking the code one PH2 late) failed
+every case of the bench.
+
+The channel deck holds a calibration of up to 18 clocks (row ``cal_clocks_vote``), converts 0 fF
+three more times, then -200, 0 and +200 fF at 19, 20 and 21 us, and stops at 22.05 us instead of
+28.05 us. The 2 MS/s deck is cut the same way, to 11.03 us. The bench also prints:
+
+- the margin from the last change of a trim line or CALM to the fall of PH1 (row ``trim_margin``,
+  at least 120 ns, seven time constants of X's reset at slow: 2.6 kohm and 6 pF);
+- the first conversion after DONE against the 0 fF conversion at 20 us (row ``first_normal``, at
+  most 0.1 mV), which shows that CALM and bit 0 settle inside PH1 too;
+- the offset before calibration from the conversion that ends at 3 us and gives the first vote,
+  with the code at that time checked to be the reset code.
+
+In the work-tree run of every bench at every corner without mismatch (``signoff sim`` of commit
+282faa0's tree, core extracted) the margin was 447, 426 and 458 ns at tt, slow and fast, and the
+first normal conversion differed from the later one by 0.026, 0.027 and 0.085 mV. At fast the
+later conversion follows the -200 fF one and sits 0.07 to 0.09 mV higher than the three 0 fF
+conversions right after DONE, so most of that figure is the history of VH, not the half step.
+
+The flow now times the logic against VOTE: a 1 us period, COMP arriving 5 ns before the edge, and
+the trim outputs required 323 ns after it (PH1's 500 ns less VOTE at slow and the 120 ns margin).
+The flow bench reads a setup slack of 2.37 ns at slow and 4.17 ns at fast, both on the COMP path,
+and a hold slack of 0.59 and 0.12 ns.
+
+Profile of the tt channel deck (core extracted, gear at reltol = 5e-5 with bypass, ``rusage all``
+after ``tran``, ``signoff sim`` at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - Newton iterations
+     - accepted points
+     - rejected points
+     - analysis time
+   * - 28.05 us, 23-clock calibration (54d53f6)
+     - 334,305
+     - 69,616
+     - 28,480
+     - 627 s, alone
+   * - 22.05 us, VOTE, old bias cell
+     - 279,334
+     - 58,288
+     - 24,076
+     - 510 s, beside two to five runs
+   * - 22.05 us, VOTE, bias from the tails' unit
+     - 266,824
+     - 56,166
+     - 23,342
+     - 481 s, beside seven runs
+
+The iterations per microsecond of simulated time stay at about 12,000, so the saving is the 6 us
+cut from the deck and nothing else. The deck is still about 2.7 times over the 100,000 iterations
+that five minutes allow.
+
+Bias reference in the tails' unit
+---------------------------------
+
+The bias cell mirrored every tail from one w = 8, l = 2 diode, but the tails are built of w = 2,
+l = 2 units, and narrow-width effects made them copy it short. The detector's first tail carried
+72.9 uA at tt and 66.8 uA at slow against its design 90 uA. The block benches fed their tails from a
+w = 2 diode of their own, so they never showed it. The reference is now four separate w = 2 units,
+the mirror into the I1 diode two such units, and the comparator's tail eight, because one w = 16
+device copies the new reference 14 % long. The first tail now carries 86.8, 85.5 and 87.8 uA at tt,
+slow and fast (operating point of the bias cell with the detector, schematic).
+
+I1 and I2 had been sized against the short copies, so they rose to 20.4 and 3.5 uA at tt. The I1
+diode in the bias cell is now 11.5 um wide instead of 10, and the drawn I2 source 2.6 um instead of
+3, which gives 18.1 and 3.0 uA at tt, 17.3 and 3.1 at slow, and 18.8 and 2.9 at fast. The core
+passes DRC and LVS with the narrower finger.
+
+The ``zcd``, ``zcd_op``, ``zcd_noise``, ``comp`` and ``comp_noise`` benches now bias from the
+product's cell. The ``zcd`` bench drives the core with its sources held off, so its delay and
+current are the extracted detector's: 14.3, 15.6 and 13.8 ns for the fine crossing at tt, slow and
+fast, against 15.7, 17.3 and 15.1 ns with the old cell. The 12 ns budget at tt is still missed,
+and the row stands on the pending list. The schematic detector alone takes 10.6 ns, so the
+extracted wiring of the stage outputs costs about 4 ns.
+
+More tail current widens the detector's band. In the noise bench (core extracted) the detector's
+term at tt rose from 388 to 449 uV and the output estimate from 433 to 491 uV, while the estimate
+fell from 255 to 238 uV at slow and from 451 to 436 uV at fast. The model's vote noise is
+now 0.53, 0.31 and 0.49 mV rms at tt, slow and fast. The supply current at tt rose from 205 to 227 uA.
+
+The main job on a fresh clone
+-----------------------------
+
+``make channel`` on a fresh clone with an empty HOME gave no value for any row that instantiates
+the core, because nothing had built ``build/layout/core.gds``, and then stopped for want of
+matplotlib. ``make test`` and ``make channel`` now depend on ``make deps``, which installs the
+pinned versions of ``requirements.txt``, and on the RTL; ``make channel`` also builds the core's
+GDS and runs the channel and sweep benches side by side.

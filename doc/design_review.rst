@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
 from the kit's models and cell data, and reported only faults that a failing case showed. A second
 set of cases came later from a reading of the plan and the specification. The first channel on
 transistors was then read as a designer would (cases C1 to C11), and the revised plan once more
-(A1 to A3). The table keeps every finding, the fix that the design carries, and the bench or run
+(A1 to A3). After the corners closed and the core was drawn, the landed design was read again
+(D1 to D6), and so were the plan's changes that followed (E1 to E7). The table keeps every finding, the fix that the design carries, and the bench or run
 that covers it.
 
 .. list-table::
@@ -241,3 +242,99 @@ that covers it.
      - serious
      - Values are returned from a function, and NaN fails the logic bench and the model bench.
      - Row ``logic_bench`` (Icarus and Verilator both print the figures).
+   * - D1
+     - Noisy calibrations are judged at each corner's own offset only. Over offsets spread across
+       the trim range, 0.018 % of calibrations at tt end over 2 mV, where a bit's threshold sits
+       near the null.
+     - serious
+     - Open. The detector's share of the vote noise must come down, and a row must judge at least
+       17,000 model calibrations a corner over spread offsets.
+     - Not yet. The logic bench spreads 200 noisy calibrations over the trim range at the model's
+       design values and prints the worst residual only.
+   * - D2
+     - The block benches fed their tails from a w = 2 diode while the product's bias cell mirrored
+       a w = 8 one, so at slow the detector's first tail carried 66.7 uA in the product against
+       85.5 uA on its bench, and the extracted detector took 15.7 ns at tt where its bench read
+       10.6 ns.
+     - serious
+     - The reference is four separate w = 2 units, I1 and I2 are re-centred, the five block benches
+       bias from the product's cell, and the ``zcd`` bench runs the core.
+     - Rows ``zcd_delay_tt``, ``zcd_delay`` and ``zcd_current`` on the extracted core (the first is
+       missed at 14.3 ns and stands on the pending list), and the other block rows on the product's
+       bias (design log, "Bias reference in the tails' unit").
+   * - D3
+     - The clean-clone CI run took 118.5 of its 120 minutes, 85 % of it the 23 channel runs, and 7
+       of the 23 calibration clocks decided nothing.
+     - serious
+     - One vote a clock (16 clocks), and a channel deck 6 us shorter. Fewer devices and edges in
+       the clocking blocks are still to come.
+     - Row ``cal_clocks_vote``, the profile in the design log ("One vote a clock"), and the CI
+       time on the pending list (``ci_time``, ``channel_time``).
+   * - D4
+     - ``make channel`` on a fresh clone gave no value for any core row (no GDS) and then stopped
+       for want of matplotlib.
+     - serious
+     - ``make test`` and ``make channel`` install the pinned Python packages of
+       ``requirements.txt`` and build the RTL, and ``make channel`` the core's GDS.
+     - Both commands run on a fresh clone with an empty HOME (design log, "The main job on a fresh
+       clone").
+   * - D5
+     - The fixed-RC blanking misses 35 ns at three of the six crossed corners and hides the lowest
+       crossings at 2 MS/s.
+     - minor
+     - Open. The blanking must be set by the bias current.
+     - The pending rows ``crossed_blanking`` and ``stretch_2ms``.
+   * - D6
+     - Some figures say less than they seem to: the offset before calibration is read in
+       calibration mode, the sweeps run at code 64, the supply current leaves out the reference
+       inputs, and the INL rise with the core extracted has no recorded cause.
+     - minor
+     - Open, except that the offset before calibration now comes from the conversion at the reset
+       code (E6).
+     - Not yet.
+   * - E1
+     - A code set on CLK's fall reaches the trim plates after X's reset has opened, so every changed
+       bit moves its plate while X floats and adds no charge to the first conversion at its code.
+     - serious
+     - The logic runs on VOTE inside PH1, and the code settles more than 400 ns before PH1 falls.
+     - Rows ``trim_margin`` (at least 120 ns) and ``first_normal`` (at most 0.1 mV) of bench
+       ``channel`` at every corner.
+   * - E2
+     - The model converted with the code of the clock before, so its noisy calibrations judged a
+       search that neither the plan nor the circuit runs.
+     - serious
+     - The model has the channel's VOTE, and the logic runs on it in both top levels.
+     - Row ``logic_bench``: every noise-free calibration takes 16 clocks and each vote comes from a
+       conversion at the code presented at its edge; ``noisy_cal_clocks`` of bench ``model``.
+   * - E3
+     - Two hundred seeds cannot judge a 0.018 % tail, and the 1.4 mV row fails at slow over spread
+       offsets.
+     - serious
+     - Open. The 1.4 mV row stays, and a row over at least 17,000 calibrations a corner is to come.
+     - Not yet.
+   * - E4
+     - A budget of 150,000 Newton iterations is 7.5 minutes at 3 ms an iteration, not 5.
+     - serious
+     - The budget is the run's time on one thread and the sum of every bench's core-minutes, and
+       the channel decks hold the longest calibration that the bench accepts (18 clocks).
+     - The pending rows ``channel_time`` and ``ci_time`` with the figures of the clean-clone run.
+   * - E5
+     - With the search on the falling edge of the flow's 10 ns test clock, the comparator-to-trim
+       path had -0.40 ns of slack at slow.
+     - minor
+     - The flow's clock is VOTE with its 1 us period, COMP arrives 5 ns before the edge, and the
+       trim outputs must settle within 323 ns of it.
+     - Rows ``flow_slack_slow`` and ``flow_slack_fast``.
+   * - E6
+     - The offset before calibration was read at 3.995 us, which a vote a clock would put after the
+       first decision.
+     - minor
+     - It is read from the conversion that gives the first vote, and the code there must be the
+       reset code or the measurement fails.
+     - Row ``offset_before`` (printed only), and the test of ``measure.channel``.
+   * - E7
+     - A bias-set blanking still moves with its own capacitor and threshold (27.9 ns at ss with low
+       C for a MIM sized for 35 ns at slow).
+     - minor
+     - Open, with D5.
+     - Not yet.

@@ -195,13 +195,14 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fai
 ## Use
 
 The tools come with the machine image: ngspice 45 with its `d_cosim` Icarus bridge, Icarus Verilog
-13, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`. Python needs numpy,
-scipy, pytest, matplotlib and gdstk.
+13, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages
+(numpy, scipy, pytest, matplotlib and gdstk) are pinned in `requirements.txt`, which `make deps`
+installs; every command below that runs Python calls it first.
 
 | command | what it does |
 |---|---|
-| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF), the 17-point sweep, the figures, and `build/sweep_tt.png`; about 40 minutes |
-| `make test` | the measurement code's tests |
+| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF) beside the 17-point sweep, the figures, and `build/sweep_tt.png`; 8.5 minutes |
+| `make test` | the measurement code's and tools' tests; 6 seconds |
 | `make layout` | the core's GDS in `build/layout/core.gds` |
 | `make bench BENCH=zcd CORNER=slow` | one bench at one corner |
 | `make signoff` | the whole sign-off run of both configurations, as CI does it; about two hours on 8 cores |
