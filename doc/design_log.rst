@@ -713,7 +713,7 @@ after ``tran``, ``signoff sim`` at tt):
      - 334,305
      - 69,616
      - 28,480
-     - 627 s, alone
+     - 627 s, beside one to four runs
    * - 22.05 us, VOTE, old bias cell
      - 279,334
      - 58,288
@@ -765,3 +765,80 @@ the core, because nothing had built ``build/layout/core.gds``, and then stopped 
 matplotlib. ``make test`` and ``make channel`` now depend on ``make deps``, which installs the
 pinned versions of ``requirements.txt``, and on the RTL; ``make channel`` also builds the core's
 GDS and runs the channel and sweep benches side by side.
+
+Run time after one vote a clock
+-------------------------------
+
+The clean-clone ``.ci/run`` of commit 2c93fcd (``CI=true``, an empty HOME, no standard input, a
+read-only copy of the shared folder beside it) exited 0 after 61.7 min of wall time and 404
+core-minutes of user time on 8 cores. ``signoff/core.toml`` took 2 min, the rows of
+``signoff/gonda.toml`` 48.3 min and its planted faults 11.1 min. Each run's time below is taken
+from its folder under ``build/signoff`` (first command or deck written to last file written), with
+eight simulations sharing the machine while the rows ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - each
+     - sum
+   * - channel (tt, slow, fast and 20 mismatch samples at slow)
+     - 23
+     - 10.1 to 14.4 min (tt 10.9)
+     - 283.8 min
+   * - sweep
+     - 3
+     - 9.4 to 10.1 min
+     - 29.0 min
+   * - model
+     - 3
+     - 7.8 to 8.1 min
+     - 23.9 min
+   * - comp (30 samples at each of three corners)
+     - 90
+     - 0.2 min
+     - 18.0 min
+   * - channel_2ms
+     - 1
+     - 13.1 min
+     - 13.1 min
+   * - sweep_2ms
+     - 1
+     - 9.1 min
+     - 9.1 min
+   * - timing
+     - 3
+     - 1.2 to 1.3 min
+     - 3.8 min
+   * - flow (two cores)
+     - 1
+     - 2.0 min
+     - 2.0 min
+   * - zcd_op, noise, zcd, ssw, logic, zcd_noise, comp_noise
+     - 19
+     - 0.5 min at most
+     - 3.3 min
+   * - faults: the model bench under ``swapped_half_step_levels``
+     - 3
+     - 5.5 to 6.2 min
+     - 17.3 min
+   * - faults: ``short_blanking`` and ``inverted_bit_decision``
+     - 2
+     - 0.9 and 0.2 min
+     - 1.1 min
+   * - ``signoff/core.toml`` (bench ``core``)
+     - 2
+     - 1.9 min
+     - 5.8 min with its fault
+
+The runs add up to about 409 run-minutes, close to the 404 core-minutes of user time. The channel
+runs are still 69 % of it. Their 23 runs kept the 8 cores busy for the first 36 minutes, and the
+sweeps and the model started only after them. The machine was faster than on the day of the
+clean-clone run recorded above (1 h 52 min, with 23.6 min for the tt channel run): the landed
+28.05 us tt deck took 10.5 min here beside one to four other simulations. So the drop in CI time is
+part design and part machine. The Newton iterations of the profile above do not depend on the
+machine, and they fell by 20 %.
+The run stays over the 40 minutes and 200 core-minutes of its budget, and the tt channel deck over
+its 5 minutes; both stand on the pending list until the clocking blocks have fewer devices and
+edges.

@@ -23,7 +23,7 @@ Switched-Capacitor Circuits For Scaled CMOS Technologies", ISSCC 2006, paper 12.
    |                              VDD-[I1 18u]-E1------+                   | COMP
    |                              VSS-[I2  3u]-E2------+                   v
    |                              VSS-[preset]--P------+       gonda_cal (RTL): SAR over TRIM,
- CLK -> [phasegen] -> PH1, PH2, STROBE          [bias] <- IBIAS   majority of three -> CALM, DONE
+ CLK -> [phasegen] -> PH1, PH2, STROBE, VOTE    [bias] <- IBIAS   majority of three -> CALM, DONE
 ```
 
 In PH1 (CLK high) the virtual ground X and the output plate of Cf are reset to VCM. In PH2 the
@@ -31,8 +31,10 @@ preset pulls VO to ground, the excitation and trim plates step, I1 ramps VO up u
 sees X cross VCM, and I2 brings it back down until the second crossing opens the sampling switch S.
 The held output is VH = VCM - 2 dC Vexc / Cf, or -2.0 mV/fF with Vexc = 1 V and Cf = 1 pF. After
 reset the logic holds CALM high, which freezes the excitation, and searches the trim code from the
-MSB. Each step takes the majority of three comparator votes, and ends after two when they agree, so
-a calibration takes 23 clocks.
+MSB. The logic runs on VOTE, which comes about 15 ns after the comparator's STROBE inside PH1, so
+it takes the vote of the conversion just made and sets the next trial code while X is still in
+reset. Each step takes the majority of three votes and ends after two when they agree, so a
+calibration takes 16 clocks, 23 at most.
 
 | block | file | content |
 |---|---|---|
@@ -42,9 +44,9 @@ a calibration takes 23 clocks.
 | sampnet | `cells/sampnet.spice` | Cf, CL, low-Vt resets, excitation drivers held while CALM is high |
 | trimdac | `cells/trimdac.spice` | 127 units of 5 fF switched between VTRH and VTRL, plus the calibration half step |
 | comp | `cells/comp.spice` | input switch, preamplifier with offset storage in PH2, StrongARM latch, SR latch |
-| bias | `cells/bias.spice` | 10 uA reference, mirror and cascode biases |
+| bias | `cells/bias.spice` | 10 uA reference of four w = 2 units (the tails' own), mirror and cascode biases |
 | rampctl | `cells/rampctl.spice` | kit cells: preset window, blanking, E1 to E2 on DET rise, S open on DET fall |
-| phasegen | `cells/phasegen.spice` | kit cells: non-overlapping phases and STROBE |
+| phasegen | `cells/phasegen.spice` | kit cells: non-overlapping phases, STROBE and VOTE |
 | core, afe | `cells/core.spice`, `cells/afe.spice` | the core (zcd, isrc, ssw) and the whole analog channel |
 | cal | `rtl/gonda_cal.sv` | start-up calibration logic |
 
@@ -72,13 +74,14 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 | TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
 | CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
 | COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
+| VOTE | output | VDD logic | clock of `gonda_cal`, 33 to 57 ns after CLK rises and 11 to 19 ns after STROBE; TRIM and CALM must settle 120 ns before CLK falls |
 
 `gonda_cal` (`rtl/gonda_cal.sv`):
 
 | signal | direction | description |
 |---|---|---|
-| clk | input | the channel's CLK |
-| rst_n | input | asynchronous reset, active low; the search starts two clocks after release |
+| clk | input | the channel's VOTE |
+| rst_n | input | asynchronous reset, active low; the first vote is taken on the third VOTE edge after release |
 | comp | input | COMP |
 | trim[6:0] | output | TRIM, 1000000 in reset |
 | calm | output | CALM, high from reset until done |
@@ -103,8 +106,9 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 ## Real-number model
 
 `model/gonda_model.sv` converts once a clock with the same ports as the channel (CLK, TRIM, CALM,
-COMP, plus the sensor's dC and the held output as reals), so `rtl/gonda_cal.sv` runs against it
-unchanged. A conversion is
+COMP, VOTE, plus the sensor's dC and the held output as reals), so `rtl/gonda_cal.sv` runs against
+it unchanged. It converts at the start of PH2 with the code present then, its comparator decides
+30 ns into PH1 and its VOTE rises 45 ns into PH1. A conversion is
 
     VX0 = out_ref + gain * dC + trim(code)         (calibration mode: cal_ref + trim(code))
     VH  = VX0 - slope(VX0) * delay(VX0) + pedestal(VX0) + noise
@@ -133,57 +137,62 @@ full-scale outputs. It also runs 200 seeded calibrations with the noise on. The 
 
 ## Results
 
-The figures come from the `.ci/run` of a clean clone of the commit that set the simulator settings
-(gear, reltol 5e-5, bypass), which ran `signoff run signoff/gonda.toml` and `signoff run
-signoff/core.toml` on 8 cores, except where the source says otherwise. Later commits change no
-deck, cell or configuration that these runs read. Every deck that instantiates
-`core` simulates its Magic extraction (capacitance only) with the other blocks as schematics with
-junction areas and estimated wire loads. signoff's table labels the rows of a models configuration
-"schematic" even then, so the source column below says which. The model rows come from `make model`
-(bench `model` at every corner) on the commit that added the model. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff,
-1.98 V, 85 C, low R and C).
+The figures come from the `.ci/run` of a clean clone of commit 2c93fcd (one vote a clock, the bias
+reference in the tails' unit), which ran `signoff run signoff/core.toml` and `signoff run
+signoff/gonda.toml` on 8 cores, except where the source says otherwise. Later commits change no
+deck, cell or configuration that these runs read. Every deck that instantiates `core` simulates
+its Magic extraction (capacitance only) with the other blocks as schematics with junction areas
+and estimated wire loads. signoff's table labels the rows of a models configuration "schematic"
+even then, so the source column below says which. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V,
+-20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| full-scale error, whole channel (function) | <= 10 mV | 3.03 mV | 1.86 mV | 3.56 mV | core extracted, bench `channel` |
-| gain error, 17 points | <= 1.5 % | 0.28 % | 0.040 % | 0.45 % | core extracted, bench `sweep` |
-| INL, 17 points | <= 1.5 mV | 0.67 mV | 0.53 mV | 0.60 mV | core extracted, bench `sweep` |
-| alternating full scale against the line | <= 1.5 mV | 0.67 mV | 0.42 mV | 0.62 mV | core extracted, bench `sweep` |
-| offset after calibration | <= 2 mV | 0.90 mV | 1.24 mV | 1.30 mV | core extracted, bench `channel` |
-| offset before calibration (printed only) | none | 23.9 mV | 22.1 mV | 27.3 mV | core extracted, bench `channel` |
-| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.16 mV | | core extracted, bench `channel` |
-| calibration time | <= 40 clocks | 23 | 23 | 23 | core extracted with RTL, bench `channel` |
-| output noise (estimate from .noise) | <= 700 uV rms | 433 uV | 255 uV | 451 uV | core extracted, bench `noise` |
-| supply current | <= 500 uA | 204 uA | | | core extracted, bench `channel` |
-| comparator offset sigma, 30 samples | <= 0.6 mV | 0.16 mV | 0.13 mV | 0.33 mV | schematic, bench `comp` |
+| full-scale error, whole channel (function) | <= 10 mV | 3.28 mV | 1.12 mV | 2.86 mV | core extracted, bench `channel` |
+| gain error, 17 points | <= 1.5 % | 0.27 % | 0.040 % | 0.45 % | core extracted, bench `sweep` |
+| INL, 17 points | <= 1.5 mV | 0.66 mV | 0.50 mV | 0.60 mV | core extracted, bench `sweep` |
+| alternating full scale against the line | <= 1.5 mV | 0.66 mV | 0.39 mV | 0.63 mV | core extracted, bench `sweep` |
+| offset after calibration | <= 2 mV | 1.18 mV | 0.51 mV | 0.61 mV | core extracted, bench `channel` |
+| offset before calibration, reset code, calibration mode (printed only) | none | 22.2 mV | 21.4 mV | 24.8 mV | core extracted, bench `channel` |
+| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.20 mV | | core extracted, bench `channel` |
+| calibration time | <= 40 clocks | 16 | 16 | 16 | core extracted with RTL, bench `channel` |
+| calibration time, one vote a clock (project row) | <= 18 clocks | 16 | 16 | 16 | core extracted with RTL, bench `channel` |
+| last trim change before PH1 falls (project row) | >= 120 ns | 447 ns | 426 ns | 458 ns | core extracted with RTL, bench `channel` |
+| first conversion after DONE against a later one (project row) | <= 0.1 mV | 0.026 mV | 0.027 mV | 0.085 mV | core extracted with RTL, bench `channel` |
+| output noise (estimate from .noise) | <= 700 uV rms | 491 uV | 238 uV | 436 uV | core extracted, bench `noise` |
+| supply current | <= 500 uA | 227 uA | | | core extracted, bench `channel` |
+| comparator offset sigma, 30 samples | <= 0.6 mV | 0.19 mV | 0.14 mV | 0.32 mV | schematic, bench `comp` |
+| detector delay at the fine crossing (project rows) | <= 12 ns tt, <= 20 ns | 14.3 ns, missed | 15.6 ns | 13.8 ns | core extracted, bench `zcd` |
 | core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.43 % | core extracted, `signoff/core.toml`, bench `core` |
 | core DRC (Magic, KLayout) and LVS | clean | clean | | | layout, `signoff/core.toml` |
-| model agreement, calibrated full scale | <= 1 mV | 0.13 mV | 0.11 mV | 0.27 mV | model against the transistors (core extracted) at the model's code, bench `model` |
-| INL, 1001 points (printed only) | | 0.78 mV | 0.32 mV | 0.31 mV | model, `make model-records` |
-| SNDR, full-scale sine, 4096 conversions (printed only) | | 53.4 dB | 58.1 dB | 56.4 dB | model with noise, `make model-records` |
+| model agreement, calibrated full scale | <= 1 mV | 0.15 mV | 0.11 mV | 0.25 mV | model against the transistors (core extracted) at the model's code, bench `model` |
+| INL, 1001 points (printed only) | | 0.78 mV | 0.33 mV | 0.32 mV | model, `make model-records` |
+| SNDR, full-scale sine, 4096 conversions (printed only) | | 52.9 dB | 58.5 dB | 56.6 dB | model with noise, `make model-records` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
-| worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.29 mV | 1.16 mV | 1.26 mV | model with each corner's parameters, bench `model` |
-| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.27 mV | 1.19 mV | 1.28 mV | model with each corner's parameters, bench `model` |
+| worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.04 mV | 0.37 mV | 1.27 mV | model with each corner's parameters, bench `model` |
+| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.02 mV | 0.43 mV | 1.20 mV | model with each corner's parameters, bench `model` |
 | sampling-switch device voltage margin (project row) | >= 0 V | -0.12 V, missed | -0.13 V, missed | -0.04 V, missed | schematic, bench `ssw` |
-| flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.60 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
-| INL at 2 MS/s (stretch) | <= 1.5 mV | 857 mV, missed | | | core extracted, bench `sweep_2ms` |
+| flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.59 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
+| INL at 2 MS/s (stretch) | <= 1.5 mV | 856 mV, missed | | | core extracted, bench `sweep_2ms` |
 | offset at 2 MS/s (stretch) | <= 2 mV | no value | | | core extracted, bench `channel_2ms` |
 
 The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
 phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
 `signoff/pending` lists every row that is not met, with its figure, and the parts not built yet.
 The long records on the model (`make model-records`: a 1001-point sweep, a 4096-point spectrum and
-1000 seeded calibrations at each corner) are in `doc/model_records.txt`, and the 17-point transistor
-sweep of every corner point by point (`make sweeps`) in `doc/sweep_corners.txt`. The crossed corners (`make crossed`) are in `doc/crossed_corners.txt`, and the split of the
-calibrated offset into its terms (`make offset-split`) is in `doc/offset_split.txt` (from the run
-at the settings before). Every configuration runs gear at reltol = 5e-5 with device bypass, which
+1000 seeded calibrations at each corner) are in `doc/model_records.txt`, and the 17-point
+transistor sweep of every corner point by point in `doc/sweep_corners.txt`. Both were generated
+from the model and sweep runs of the same CI run. The crossed corners (`make crossed`,
+`doc/crossed_corners.txt`) and the split of the calibrated offset into its terms (`make
+offset-split`, `doc/offset_split.txt`) come from earlier designs and have not been rerun since the
+bias reference changed. Every configuration runs gear at reltol = 5e-5 with device bypass, which
 holds the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every
 corner, also with the channel and sweep decks' solver and step (`make settings-check`,
 `doc/settings_check.txt`).
 
 ![Sweep at tt](doc/sweep_tt.png)
 
-The plot is the tt sweep (core extracted) of a work-tree sign-off run of the same commit, whose sweep figures equal the CI run's, drawn by `python3 -m measure.plot`.
+The plot is the tt sweep (core extracted) of the same CI run, drawn by `python3 -m measure.plot`.
 
 ## Sign-off
 
@@ -205,20 +214,21 @@ installs; every command below that runs Python calls it first.
 | `make test` | the measurement code's and tools' tests; 6 seconds |
 | `make layout` | the core's GDS in `build/layout/core.gds` |
 | `make bench BENCH=zcd CORNER=slow` | one bench at one corner |
-| `make signoff` | the whole sign-off run of both configurations, as CI does it; about two hours on 8 cores |
+| `make signoff` | the whole sign-off run of both configurations, as CI does it; about an hour on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
-| `make model` | the model bench at every corner: block runs, the model's calibration and the transistors at its code; about 15 minutes on 3 cores |
+| `make model` | the model bench at every corner: block runs, the model's calibration and the transistors at its code; about 5 minutes on 3 cores |
 | `make model-records` | long records on the model (1001-point sweep, 4096-point spectrum, 1000 seeded calibrations) at each corner's parameters, into `doc/model_records.txt` |
-| `make sweeps` | the 17-point transistor sweep at every corner, into `doc/sweep_corners.txt`; about 12 minutes on 3 cores |
+| `make sweeps` | the 17-point transistor sweep at every corner, into `doc/sweep_corners.txt`; about 6 minutes on 3 cores |
 | `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt`; about 30 minutes on 8 cores |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
-The times are those of the clean-clone CI run of the settings commit, where eight simulations
-shared 8 cores: 24 minutes for the tt channel run, 13 for the tt sweep, 108 for
-`signoff/gonda.toml` and 4 for `signoff/core.toml`, 1 h 52 min and 670 core-minutes for the
-whole `.ci/run`. On the day of the previous sign-off run the
-same machine took 15 and 7 minutes for the first two (design log).
+The times of `make channel` and `make test` are from a fresh clone of commit 282faa0 with an empty
+HOME on an idle 8-core machine (the channel run took 8.5 minutes and the sweep 6.1 beside it). The
+clean-clone CI run of commit 2c93fcd took 62 minutes and 404 core-minutes of user time on 8 cores:
+2 minutes for `signoff/core.toml`, 48 for the rows of `signoff/gonda.toml` and 11 for its planted
+faults. There the tt channel run took 10.9 minutes beside seven other simulations, and every run's
+time is in the design log.
 
 The design notes are in `doc/`: the review of the plan (`doc/design_review.rst`) and the design
 log (`doc/design_log.rst`).
