@@ -668,8 +668,8 @@ the first conversion of each new code loses the charge of every changed bit.
 
 The phase generator now makes VOTE, STROBE delayed by 100 kohm and 206 fF, and the logic runs on
 it. Each VOTE edge takes the vote of the conversion just made and sets the next trial code while X
-is still in reset. The timing bench puts VOTE 42, 57 and 33 ns after PH1 rises at tt, slow and
-fast, 11 to 19 ns after STROBE. A calibration whose steps are each decided by their first two votes
+is still in reset. The timing bench (schematic, clean-clone CI run of 2c93fcd) puts VOTE 42, 57
+and 33 ns after PH1 rises at tt, slow and fast, 11 to 19 ns after STROBE. A calibration whose steps are each decided by their first two votes
 takes 16 clocks, and every channel run so far took 16. The model got the same VOTE output, and the
 logic bench now checks that every noise-free calibration takes 16 clocks and that each vote comes
 from a conversion at the code that the logic presents at that edge. Two broken copies of the model
@@ -695,8 +695,9 @@ conversions right after DONE, so most of that figure is the history of VH, not t
 
 The flow now times the logic against VOTE: a 1 us period, COMP arriving 5 ns before the edge, and
 the trim outputs required 323 ns after it (PH1's 500 ns less VOTE at slow and the 120 ns margin).
-The flow bench reads a setup slack of 2.37 ns at slow and 4.17 ns at fast, both on the COMP path,
-and a hold slack of 0.59 and 0.12 ns.
+A work-tree run of the flow bench (OpenROAD on sky130hd, the same RTL and constraints as 2c93fcd)
+read a setup slack of 2.37 ns at slow and 4.17 ns at fast, both on the COMP path, and a hold
+slack of 0.59 and 0.12 ns. The CI run printed the same worst slacks (0.59 and 0.12 ns).
 
 Profile of the tt channel deck (core extracted, gear at reltol = 5e-5 with bypass, ``rusage all``
 after ``tran``, ``signoff sim`` at tt):
@@ -742,7 +743,8 @@ slow and fast (operating point of the bias cell with the detector, schematic).
 
 I1 and I2 had been sized against the short copies, so they rose to 20.4 and 3.5 uA at tt. The I1
 diode in the bias cell is now 11.5 um wide instead of 10, and the drawn I2 source 2.6 um instead of
-3, which gives 18.1 and 3.0 uA at tt, 17.3 and 3.1 at slow, and 18.8 and 2.9 at fast. The core
+3, which gives 18.1 and 3.0 uA at tt, 17.3 and 3.1 at slow, and 18.8 and 2.9 at fast (operating
+point of the bias cell and a schematic isrc with VO held at 0.8 V). The core
 passes DRC and LVS with the narrower finger.
 
 The ``zcd``, ``zcd_op``, ``zcd_noise``, ``comp`` and ``comp_noise`` benches now bias from the
@@ -756,6 +758,15 @@ More tail current widens the detector's band. In the noise bench (core extracted
 term at tt rose from 388 to 449 uV and the output estimate from 433 to 491 uV, while the estimate
 fell from 255 to 238 uV at slow and from 451 to 436 uV at fast. The model's vote noise is
 now 0.53, 0.31 and 0.49 mV rms at tt, slow and fast. The supply current at tt rose from 205 to 227 uA.
+
+A model bench run at tt, taken while the bias cell was half changed (new reference, I1 and I2 not
+yet re-centred), missed the ``vote_noise`` row: the worst of 200 noisy calibrations ended 1.88 mV
+from the trip point against 1.4 mV, with 0.53 mV a vote. Its channel offset sat next to a decision
+threshold, and in 1000 seeds on the same parameters 12 ended one code off and 2 beyond 2 mV. With
+I1 and I2 re-centred the offset moved away from that threshold and the row read 1.04, 0.37 and
+1.27 mV (model with each corner's parameters, CI run of 2c93fcd). Nothing was changed for it: the
+row holds only at each corner's own offset, and a die near a threshold can still miss it, which is
+D1 and E3 in the design review. The cure is less vote noise, most of it the detector's.
 
 The main job on a fresh clone
 -----------------------------
