@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= channel
 CONFIG := signoff/gonda.toml
 
-.PHONY: all deps rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check model model-records sweeps clean
+.PHONY: all deps rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check model model-records sweeps datasheet clean
 
 all: rtl
 
@@ -59,6 +59,14 @@ model: deps rtl layout
 MODEL_RUN ?= build/signoff/gonda.sim.model/spec
 model-records: deps rtl
 	$(PYTHON) tools/model_records.py $(MODEL_RUN)
+
+# DATASHEET
+# doc/datasheet.md and its plots from a sign-off run (RUN holds its gonda/ and core/ folders) and
+# from the model on that run's parameters. RUN_NAME is how the datasheet names the run.
+RUN ?= build/signoff
+RUN_NAME ?= the sign-off run in $(RUN)
+datasheet: deps rtl
+	$(PYTHON) tools/datasheet.py $(RUN) --name "$(RUN_NAME)"
 
 # The 17-point transistor sweep at every corner, point by point, in doc/sweep_corners.txt.
 sweeps: deps rtl layout

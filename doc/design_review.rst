@@ -59,9 +59,10 @@ that covers it.
      - The model bench lets the model calibrate with its noise off, runs the transistor channel
        at the model's code, and compares the full-scale outputs there. It also prints the
        transistors' residual at that code.
-     - Row ``model_agreement`` (bench ``model``, every corner, core extracted): 0.13, 0.11 and
-       0.27 mV at tt, slow and fast. At slow and fast the model's code is one below the channel
-       run's, as this case foresaw.
+     - Row ``model_agreement`` (bench ``model``, every corner, core extracted): 0.15, 0.11 and
+       0.25 mV at tt, slow and fast in the clean-clone CI run of 4651495, where the model's code
+       equals the channel run's at every corner (53, 54 and 50). The datasheet's long records and
+       calibration trace run the model on the parameters of that run (``make datasheet``).
    * - R6
      - A diode-connected pfet_01v8 level shift drops about 0.95 V at ss, -20 C, so the next pair's
        gates sit near 0.55 V, the tails fall into triode and the delay at slow is lost.
@@ -83,8 +84,8 @@ that covers it.
      - minor
      - The unit is a 1.43 um square drawn by the project's own layout script. Quantisation stays
        within 1.1 mV and the range covers the worst offset before calibration.
-     - The ``offset`` row at every corner. The trim step printed by the model's block run is not
-       built yet.
+     - The ``offset`` row at every corner. The model bench prints the trim step from its block
+       runs: 1.99, 2.24 and 1.78 mV at tt, slow and fast (clean-clone CI run of 4651495).
    * - R9
      - At the low cap corner Cf is about 0.88 pF, so full scale is +-456 mV and VH runs from 0.344
        to 1.256 V.
@@ -102,9 +103,11 @@ that covers it.
        corner's parameters.
      - Rows ``vote_noise`` (1.4 mV against the comparator's trip point less the half step) and
        ``noisy_offset`` (2 mV, every term of the model), bench ``model``: 200 seeded calibrations
-       on the model with each corner's parameters. Met: 1.29, 1.16 and 1.26 mV, and 1.27, 1.19
-       and 1.28 mV at tt, slow and fast. They hold at each corner's own offset. Spread over the
-       whole trim range the logic bench's worst is 1.50 mV (design log).
+       on the model with each corner's parameters. Met in the clean-clone CI run of 4651495:
+       1.04, 0.37 and 1.27 mV, and 1.02, 0.43 and 1.20 mV at tt, slow and fast. The datasheet
+       gives 1000 seeds a corner on the same parameters (none over 2 mV). They hold at each
+       corner's own offset. Spread over the whole trim range the logic bench's worst is 1.50 mV
+       (design log).
    * - C1
      - In ``ssw`` the SB-gated pull-down sat on the boosted gate and the VDD-gated device below it,
        so the SB device saw 3.22 V at fast.

@@ -16,6 +16,7 @@ module gonda_model_tb;
     logic       vote;
     real        cap_ff = 0.0;
     real        vh;
+    bit         trace  = 1'b0;  // print every vote of a calibration
 
     gonda_cal dut (.clk(vote), .rst_n, .comp, .trim, .calm, .done);
 
@@ -37,6 +38,8 @@ module gonda_model_tb;
         clocks = 0;
         while (done !== 1'b1 && clocks < TIMEOUT_CLOCKS) begin
             @(posedge vote);
+            if (trace)
+                $display("vote %0d code %0d comp %0d vh %0.9f", clocks + 1, channel.comp_code, comp, vh);
             #1;
             clocks++;
         end
@@ -53,7 +56,7 @@ module gonda_model_tb;
 
     initial begin
         string      mode;
-        int         clocks, points, cycles, seeds;
+        int         clocks, points, cycles, seeds, seed;
         real        point;
         int         max_clocks;
         int         lost;
@@ -66,6 +69,7 @@ module gonda_model_tb;
         if (!$value$plusargs("points=%d", points)) points = 1001;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 127;
         if (!$value$plusargs("seeds=%d", seeds)) seeds = 1000;
+        if (!$value$plusargs("seed=%d", seed)) seed = 0;
 
         if (mode == "bench") begin
             // NOISELESS SEARCH
@@ -151,6 +155,18 @@ module gonda_model_tb;
                 convert(200.0 * $sin(2.0 * 3.14159265358979 * cycles * k / points), point);
                 $display("point %0.6f %0.9f", cap_ff, point);
             end
+        end
+
+        // ONE CALIBRATION, VOTE BY VOTE
+        // Seed 0 is the noiseless search.
+        if (mode == "trace") begin
+            channel.noise_on = (seed != 0);
+            if (seed != 0) channel.reseed(seed);
+            trace = 1'b1;
+            calibrate(clocks, code);
+            trace = 1'b0;
+            $display("code %0d clocks %0d done %0d offset %0.9f", code, clocks, done,
+                     channel.held(0.0, code, 1'b0, 1'b0) - channel.vcm);
         end
 
         // SEEDED CALIBRATIONS, NOISY VOTES

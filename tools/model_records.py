@@ -142,14 +142,20 @@ def simulate(folder, params, *args):
 def corner_records(folder, params, corner):
     ideal = -2.0 * params["vexc_v"] / (params["cf_replica_pf"] * 1e3)
     sweep_text = simulate(folder, params, "+mode=sweep", f"+points={SWEEP_POINTS}")
-    sweep = linearity(points(sweep_text, f"sweep {corner}"), ideal)
+    sweep_points = points(sweep_text, f"sweep {corner}")
     sine_text = simulate(folder, params, "+mode=spectrum", f"+points={SPECTRUM_POINTS}",
                          f"+cycles={SPECTRUM_CYCLES}")
     sine = points(sine_text, f"spectrum {corner}")
     full_scale = abs(ideal) * 200.0
-    tone = spectrum(sine[:, 1], SPECTRUM_CYCLES, full_scale)
     spread = offsets(simulate(folder, params, "+mode=offsets", f"+seeds={SEEDS}"), f"offsets {corner}")
-    return sweep, tone, spread
+    return {
+        "sweep": linearity(sweep_points, ideal),
+        "tone": spectrum(sine[:, 1], SPECTRUM_CYCLES, full_scale),
+        "spread": spread,
+        "sweep_points": sweep_points,
+        "sine_points": sine,
+        "full_scale_v": full_scale,
+    }
 
 
 # REPORT
@@ -165,7 +171,8 @@ def report(run_folder, results):
         "its final code. Every figure here is from the model.",
         "",
     ]
-    for corner, (sweep, tone, spread) in results.items():
+    for corner, record in results.items():
+        sweep, tone, spread = record["sweep"], record["tone"], record["spread"]
         codes, counts = spread["codes"]
         histogram, edges = spread["histogram"]
         lines += [

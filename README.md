@@ -9,32 +9,10 @@ The design follows the dual-ramp charge transfer of T. Sepke et al., "Comparator
 Switched-Capacitor Circuits For Scaled CMOS Technologies", ISSCC 2006, paper 12.4 (its figures
 12.4.2 and 12.4.5).
 
-## Block diagram
+The datasheet (`doc/datasheet.md`) gives the block diagram, the ports, the operating conditions,
+every figure at each corner with its source, and the main curves.
 
-```
- VEXH VEXL                          VTRH VTRL
-   |  |                               |  |
- [sampnet]-EXP--||2p+dC--+      [trimdac 7 bit + half step]
-   |      \-EXN--||2p-dC--+           |
-   |        (sensor)      X ----------+-----||Cf 1p---- VO --[ssw]-- VH --+-- out
-   |                      |                            |                  ||CL 1p
-   |               VCM-[X reset]  [zcd] X vs VCM -DET-> [rampctl] P E1 E2 S  |
-   |                                                   |               [comp] vs VCM
-   |                              VDD-[I1 18u]-E1------+                   | COMP
-   |                              VSS-[I2  3u]-E2------+                   v
-   |                              VSS-[preset]--P------+       gonda_cal (RTL): SAR over TRIM,
- CLK -> [phasegen] -> PH1, PH2, STROBE, VOTE    [bias] <- IBIAS   majority of three -> CALM, DONE
-```
-
-In PH1 (CLK high) the virtual ground X and the output plate of Cf are reset to VCM. In PH2 the
-preset pulls VO to ground, the excitation and trim plates step, I1 ramps VO up until the detector
-sees X cross VCM, and I2 brings it back down until the second crossing opens the sampling switch S.
-The held output is VH = VCM - 2 dC Vexc / Cf, or -2.0 mV/fF with Vexc = 1 V and Cf = 1 pF. After
-reset the logic holds CALM high, which freezes the excitation, and searches the trim code from the
-MSB. The logic runs on VOTE, which comes about 15 ns after the comparator's STROBE inside PH1, so
-it takes the vote of the conversion just made and sets the next trial code while X is still in
-reset. Each step takes the majority of three votes and ends after two when they agree, so a
-calibration takes 16 clocks, 23 at most.
+## Blocks
 
 | block | file | content |
 |---|---|---|
@@ -54,54 +32,6 @@ The core is drawn by `layout/core.py` (gdstk): 65 x 177 um, with the detector's 
 common-centroid array in its own p-well in deep n-well, and interdigitated tails with dummies.
 
 ![Core layout](doc/core_layout.png)
-
-## Ports
-
-The channel (`afe`) as the SoC sees it, with the logic that runs its calibration:
-
-| signal | direction | domain | description |
-|---|---|---|---|
-| VDD | supply | 1.6 to 1.98 V | analog and logic supply |
-| VSS | ground | 0 V | substrate and return |
-| IBIAS | input | current | 10 uA reference, sunk into an NMOS diode (20 uA at 2 MS/s) |
-| VCM | input | analog | 0.8 V: virtual ground, output zero and comparator reference |
-| VEXH, VEXL | input | analog | 1.3 V and 0.3 V excitation levels |
-| VTRH, VTRL | input | analog | 0.9 V and 0.7 V trim plate levels |
-| EXP, EXN | output | analog | excitation of the sensor's two outer plates, swapped in PH2 |
-| X | inout | analog | virtual ground, the sensor's common plate |
-| VH | output | analog | held output, VCM - 2 dC Vexc / Cf, valid from the end of PH2 to the next one |
-| CLK | input | VDD logic | conversion clock, 1 MHz, high is PH1 (reset) and low is PH2 (transfer) |
-| TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
-| CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
-| COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
-| VOTE | output | VDD logic | clock of `gonda_cal`, 33 to 57 ns after CLK rises and 11 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
-
-`gonda_cal` (`rtl/gonda_cal.sv`):
-
-| signal | direction | description |
-|---|---|---|
-| clk | input | the channel's VOTE |
-| rst_n | input | asynchronous reset, active low; the first vote is taken on the third VOTE edge after release |
-| comp | input | COMP |
-| trim[6:0] | output | TRIM, 1000000 in reset |
-| calm | output | CALM, high from reset until done |
-| done | output | high once the code is final; it stays until the next reset |
-
-## Operating conditions
-
-| parameter | min | typ | max | unit |
-|---|---|---|---|---|
-| supply VDD | 1.6 | 1.8 | 1.98 | V |
-| temperature | -20 | 27 | 85 | C |
-| conversion rate (CLK) | | 1 | 2 (stretch) | MS/s |
-| IBIAS | | 10 | | uA |
-| VCM | | 0.8 | | V |
-| excitation VEXH - VEXL | | 1.0 | | V |
-| trim levels VTRH - VTRL | | 0.2 | | V |
-| sensor capacitance, each side | | 2 | | pF |
-| sensor imbalance dC | -200 | | 200 | fF |
-| held output VH | 0.33 | | 1.27 | V |
-| load on VH | | 0.1 | | pF |
 
 ## Real-number model
 
@@ -137,9 +67,10 @@ full-scale outputs. It also runs 200 seeded calibrations with the noise on. The 
 
 ## Results
 
-The figures come from the `.ci/run` of a clean clone of commit 2c93fcd (one vote a clock, the bias
+The figures come from the `.ci/run` of a clean clone of commit 4651495 (one vote a clock, the bias
 reference in the tails' unit), which ran `signoff run signoff/core.toml` and `signoff run
-signoff/gonda.toml` on 8 cores, except where the source says otherwise. Later commits change no
+signoff/gonda.toml` on 8 cores, except where the source says otherwise. Every value in it equals
+that of the earlier run of 2c93fcd. The datasheet gives each row at every corner. Later commits change no
 deck, cell or configuration that these runs read. Every deck that instantiates `core` simulates
 its Magic extraction (capacitance only) with the other blocks as schematics with junction areas
 and estimated wire loads. signoff's table labels the rows of a models configuration "schematic"
@@ -168,6 +99,7 @@ even then, so the source column below says which. Corners: tt (tt, 1.8 V, 27 C),
 | model agreement, calibrated full scale | <= 1 mV | 0.15 mV | 0.11 mV | 0.25 mV | model against the transistors (core extracted) at the model's code, bench `model` |
 | INL, 1001 points (printed only) | | 0.78 mV | 0.33 mV | 0.32 mV | model, `make model-records` |
 | SNDR, full-scale sine, 4096 conversions (printed only) | | 52.9 dB | 58.5 dB | 56.6 dB | model with noise, `make model-records` |
+| worst offset after a noisy calibration, 1000 seeds (printed only) | | -1.01 mV | -0.43 mV | 1.20 mV | model with noise, `make datasheet` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
 | worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.04 mV | 0.37 mV | 1.27 mV | model with each corner's parameters, bench `model` |
 | worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.02 mV | 0.43 mV | 1.20 mV | model with each corner's parameters, bench `model` |
@@ -218,6 +150,7 @@ installs; every command below that runs Python calls it first.
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
 | `make model` | the model bench at every corner: block runs, the model's calibration and the transistors at its code; about 5 minutes on 3 cores |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN`, named by `RUN_NAME`) and the model on its parameters; 10 seconds |
 | `make model-records` | long records on the model (1001-point sweep, 4096-point spectrum, 1000 seeded calibrations) at each corner's parameters, into `doc/model_records.txt` |
 | `make sweeps` | the 17-point transistor sweep at every corner, into `doc/sweep_corners.txt`; about 6 minutes on 3 cores |
 | `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt`; about 30 minutes on 8 cores |

@@ -1,0 +1,141 @@
+# Gonda datasheet
+
+Gonda is an open SKY130 IP block that reads a differential capacitive MEMS pressure sensor at
+1 MS/s. It is a comparator-based switched-capacitor (CBSC) charge amplifier with dual-ramp charge
+transfer, and a start-up search over a 7-bit trim capacitor array nulls its output offset. It runs
+from 1.6 to 1.98 V and -20 to 85 C.
+
+## Block diagram
+
+```
+ VEXH VEXL                          VTRH VTRL
+   |  |                               |  |
+ [sampnet]-EXP--||2p+dC--+      [trimdac 7 bit + half step]
+   |      \-EXN--||2p-dC--+           |
+   |        (sensor)      X ----------+-----||Cf 1p---- VO --[ssw]-- VH --+-- out
+   |                      |                            |                  ||CL 1p
+   |               VCM-[X reset]  [zcd] X vs VCM -DET-> [rampctl] P E1 E2 S  |
+   |                                                   |               [comp] vs VCM
+   |                              VDD-[I1 18u]-E1------+                   | COMP
+   |                              VSS-[I2  3u]-E2------+                   v
+   |                              VSS-[preset]--P------+       gonda_cal (RTL): SAR over TRIM,
+ CLK -> [phasegen] -> PH1, PH2, STROBE, VOTE    [bias] <- IBIAS   majority of three -> CALM, DONE
+```
+
+In PH1 (CLK high) the virtual ground X and the output plate of Cf are reset to VCM. In PH2 the
+preset pulls VO to ground, the excitation and trim plates step, I1 ramps VO up until the detector
+sees X cross VCM, and I2 brings it back down until the second crossing opens the sampling switch S.
+The held output is VH = VCM - 2 dC Vexc / Cf, or -2.0 mV/fF with Vexc = 1 V and Cf = 1 pF. After
+reset the logic holds CALM high, which freezes the excitation, and searches the trim code from the
+MSB. The logic runs on VOTE, which comes about 15 ns after the comparator's STROBE inside PH1, so
+it takes the vote of the conversion just made and sets the next trial code while X is still in
+reset. Each step takes the majority of three votes and ends after two when they agree, so a
+calibration takes 16 clocks, 23 at most.
+
+## Ports
+
+The channel (`afe`) as the SoC sees it, with the logic that runs its calibration:
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| VDD | supply | 1.6 to 1.98 V | analog and logic supply |
+| VSS | ground | 0 V | substrate and return |
+| IBIAS | input | current | 10 uA reference, sunk into an NMOS diode (20 uA at 2 MS/s) |
+| VCM | input | analog | 0.8 V: virtual ground, output zero and comparator reference |
+| VEXH, VEXL | input | analog | 1.3 V and 0.3 V excitation levels |
+| VTRH, VTRL | input | analog | 0.9 V and 0.7 V trim plate levels |
+| EXP, EXN | output | analog | excitation of the sensor's two outer plates, swapped in PH2 |
+| X | inout | analog | virtual ground, the sensor's common plate |
+| VH | output | analog | held output, VCM - 2 dC Vexc / Cf, valid from the end of PH2 to the next one |
+| CLK | input | VDD logic | conversion clock, 1 MHz, high is PH1 (reset) and low is PH2 (transfer) |
+| TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
+| CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
+| COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
+| VOTE | output | VDD logic | clock of `gonda_cal`, 33 to 57 ns after CLK rises and 11 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
+
+`gonda_cal` (`rtl/gonda_cal.sv`):
+
+| signal | direction | description |
+|---|---|---|
+| clk | input | the channel's VOTE |
+| rst_n | input | asynchronous reset, active low; the first vote is taken on the third VOTE edge after release |
+| comp | input | COMP |
+| trim[6:0] | output | TRIM, 1000000 in reset |
+| calm | output | CALM, high from reset until done |
+| done | output | high once the code is final; it stays until the next reset |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.6 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| conversion rate (CLK) | | 1 | 2 (stretch) | MS/s |
+| IBIAS | | 10 | | uA |
+| VCM | | 0.8 | | V |
+| excitation VEXH - VEXL | | 1.0 | | V |
+| trim levels VTRH - VTRL | | 0.2 | | V |
+| sensor capacitance, each side | | 2 | | pF |
+| sensor imbalance dC | -200 | | 200 | fF |
+| held output VH | 0.33 | | 1.27 | V |
+| load on VH | | 0.1 | | pF |
+
+## Performance
+
+Every figure below comes from {{run}}, which ran `signoff run` on `signoff/gonda.toml` and
+`signoff/core.toml`, and from the real-number model driven by the parameters that the model
+bench printed in the same run. {{inputs}}
+
+The source column says where a figure comes from and names its bench:
+- extracted: the deck simulates the drawn core's Magic extraction (capacitance only), with the
+  other blocks as schematics with junction areas and estimated wire loads;
+- schematic: the block's schematic alone, with its next stage as load;
+- model: the real-number model (`model/gonda_model.sv`) with the corner's parameters, or the RTL
+  around it.
+
+Corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff, 1.98 V,
+85 C, low R and C). The logic and flow rows come from one run each and are shown under tt. The
+status is the one that signoff gave the row. Rows that print no value at a corner are not held
+there.
+
+### Rows of the specification
+
+{{specification}}
+
+### Block budgets and project rows
+
+{{budgets}}
+
+### Long records on the model
+
+These are printed only. The sweep runs at the model's calibrated code with noise off, and the
+spectrum is a full-scale sine of 127 cycles over 4096 conversions with noise on and no window. The
+noisy calibrations use seeds 1 to 1000, each judged on the noiseless output at its final code.
+
+{{model}}
+
+## Curves
+
+![Transfer curve and INL]({{transfer_png}})
+
+The 17-point sweeps are transistor runs with the core extracted. The lines are the model's
+1001-point sweeps at the same corners.
+
+![Calibration trace]({{calibration_png}})
+
+The model's noiseless search from reset, one vote a clock. The first two VOTE edges after reset
+release carry no decision. The legend gives the final code of the model and of the transistor
+channel at each corner.
+
+![Spectrum]({{spectrum_png}})
+
+![Core layout](core_layout.png)
+
+The drawn core (detector, ramp sources and sampling switch), 65 x 177 um, which passes Magic DRC,
+the kit's KLayout deck and netgen LVS in `signoff/core.toml`.
+
+## Open items
+
+The rows that are not met and the parts not built yet, as `signoff/pending` lists them:
+
+{{pending}}
