@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= channel
 CONFIG := signoff/gonda.toml
 
-.PHONY: all deps rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check model model-records sweeps datasheet clean
+.PHONY: all deps rtl test channel bench signoff tables logic flow crossed layout offset-split settings-check model model-records sweeps datasheet profile clean
 
 all: rtl
 
@@ -67,6 +67,13 @@ RUN ?= build/signoff
 RUN_NAME ?= the sign-off run in $(RUN)
 datasheet: deps rtl
 	$(PYTHON) tools/datasheet.py $(RUN) --name "$(RUN_NAME)"
+
+# CHANNEL PROFILE
+# Reruns the tt channel deck of a sign-off run alone on one thread and counts the time points that
+# follow each clocking edge. Run outside CI (about 10 minutes).
+PROFILE_RUN ?= $(RUN)/gonda/spec/channel/tt
+profile: deps
+	$(PYTHON) tools/profile_points.py $(PROFILE_RUN)
 
 # The 17-point transistor sweep at every corner, point by point, in doc/sweep_corners.txt.
 sweeps: deps rtl layout

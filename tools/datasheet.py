@@ -291,6 +291,14 @@ def transistor_sweep(spec_folder, corner):
 
 
 # PLOTS
+def finish(figure, axes, path):
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    return path
+
+
 def plots(spec_folder, model, out_folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -312,52 +320,36 @@ def plots(spec_folder, model, out_folder):
     transfer.set_ylabel("VH (V)")
     transfer.set_title("Transfer curve (transistors, core extracted)")
     transfer.legend(fontsize=7)
-    transfer.grid(True, linewidth=0.3)
     inl.set_xlabel("dC (fF)")
     inl.set_ylabel("INL (mV)")
     inl.set_title("INL: 17 points on transistors, 1001 on the model")
     inl.legend(fontsize=6, ncol=3)
-    inl.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    files["transfer"] = out_folder / "datasheet_transfer.png"
-    figure.savefig(files["transfer"], dpi=80)
-    plt.close(figure)
+    files["transfer"] = finish(figure, (transfer, inl), out_folder / "datasheet_transfer.png")
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    figure, trace_axis = plt.subplots(figsize=(5.5, 3.2))
     for corner in CORNERS:
         votes, final = model[corner]["trace"]
         clocks = [vote[0] for vote in votes] + [votes[-1][0] + 1]
         codes = [vote[1] for vote in votes] + [final[0]]
-        axis.step(clocks, codes, where="post", color=colours[corner],
-                  label=f"{corner}: model {final[0]}, transistors {transistor_code(spec_folder, corner)}")
-    axis.set_xlabel("VOTE clock after reset release")
-    axis.set_ylabel("trim code converted")
-    axis.set_title("Calibration trace (model, noise off)")
-    axis.legend(fontsize=7, title="final code", title_fontsize=7)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    files["calibration"] = out_folder / "datasheet_calibration.png"
-    figure.savefig(files["calibration"], dpi=80)
-    plt.close(figure)
+        trace_axis.step(clocks, codes, where="post", color=colours[corner],
+                        label=f"{corner}: model {final[0]}, transistors {transistor_code(spec_folder, corner)}")
+    trace_axis.set_xlabel("VOTE clock after reset release")
+    trace_axis.set_ylabel("trim code converted")
+    trace_axis.set_title("Calibration trace (model, noise off)")
+    trace_axis.legend(fontsize=7, title="final code", title_fontsize=7)
+    files["calibration"] = finish(figure, (trace_axis,), out_folder / "datasheet_calibration.png")
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.2))
-    sine = model["tt"]["sine_points"][:, 1]
-    count = len(sine)
-    power = np.abs(np.fft.rfft(sine - np.mean(sine))) ** 2
-    power[1:] *= 2.0
-    power /= count ** 2
+    figure, spectrum_axis = plt.subplots(figsize=(5.5, 3.2))
+    bins = model_records.power_bins(model["tt"]["sine_points"][:, 1])
     full_scale = model["tt"]["full_scale_v"] ** 2 / 2
-    axis.plot(np.arange(len(power))[1:] / count, 10 * np.log10(power[1:] / full_scale), linewidth=0.5)
+    count = 2 * (len(bins) - 1)
+    spectrum_axis.plot(np.arange(1, len(bins)) / count, 10 * np.log10(bins[1:] / full_scale), linewidth=0.5)
     tone = model["tt"]["tone"]
-    axis.set_xlabel("frequency / conversion rate")
-    axis.set_ylabel("dBFS")
-    axis.set_title(f"Spectrum at tt (model, noise on): SNDR {tone['sndr_db']:.1f} dB, "
-                   f"SFDR {tone['sfdr_db']:.1f} dB", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    files["spectrum"] = out_folder / "datasheet_spectrum.png"
-    figure.savefig(files["spectrum"], dpi=80)
-    plt.close(figure)
+    spectrum_axis.set_xlabel("frequency / conversion rate")
+    spectrum_axis.set_ylabel("dBFS")
+    spectrum_axis.set_title(f"Spectrum at tt (model, noise on): SNDR {tone['sndr_db']:.1f} dB, "
+                            f"SFDR {tone['sfdr_db']:.1f} dB", fontsize=9)
+    files["spectrum"] = finish(figure, (spectrum_axis,), out_folder / "datasheet_spectrum.png")
     return files
 
 

@@ -71,12 +71,16 @@ def linearity(data, ideal_v_per_ff):
     }
 
 
-def spectrum(vh, cycles, full_scale_v):
-    """SNDR and SFDR (dB) of a coherent record, and its noise and distortion (uV rms)."""
-    count = len(vh)
+def power_bins(vh):
+    """One-sided power of each bin of a record (V^2), the mean removed."""
     bins = np.abs(np.fft.rfft(vh - np.mean(vh))) ** 2
     bins[1:] *= 2.0
-    bins /= count ** 2
+    return bins / len(vh) ** 2
+
+
+def spectrum(vh, cycles, full_scale_v):
+    """SNDR and SFDR (dB) of a coherent record, and its noise and distortion (uV rms)."""
+    bins = power_bins(vh)
     signal = bins[cycles]
     rest = np.delete(bins, [0, cycles])
     error = float(np.sum(rest))
