@@ -434,6 +434,7 @@ input_pair = Row(paired("ABBAABBA", {"A": ("X", "o1m"), "B": ("VCM", "o1p")}, "t
                  top=["o1m", "o1p", "X"], bottom=["t1", "VCM"],
                  bars=[("t", "X", 9, "m1", None), ("b", "VCM", (8, 10), "m1", None),
                        ("b", "t1", 0, "li", [0]), ("b", "t1", 18, "li", [17])], lvt=True)
+# Two fingers of 20 for each device put 3.6 um2 more drain on o1m and slowed the detector by 0.07 ns.
 miller = Row(["t1", ("t1", 0.35), "t1", None, "o1p", ("X", 0.35), "o1p", ("X", 0.35), "o1p", None,
               "o1m", ("VCM", 0.35), "o1m", ("VCM", 0.35), "o1m", ("VCM", 0.35), "o1m", ("VCM", 0.35), "o1m", None,
               "o1p", ("X", 0.35), "o1p", ("X", 0.35), "o1p", None, "t1", ("t1", 0.35), "t1"], 10, "n",
@@ -472,7 +473,8 @@ def tail_row(order):
                      ("t", "VSS", 2 * len(order) + 3, "li", [2 * len(order) + 1])])
 
 
-# The tails are w=2 fingers like the bias diode, because wider fingers run 14 % above it. The lower four rows are
+# The tails are w=2 fingers like the bias diode, because wider fingers copy it long. At 0.3 V of drain a w=4 finger
+# carries 8, 14 and 4 % more than two w=2 units at tt, slow and fast, too uneven to size away. The lower four rows are
 # mirrored through the centre into the upper four, so every tail has its centroid in the middle of the array.
 TAIL_ROWS = [["t2", "t1", "t1", "t3"], ["t1", "t4", "t1", "t1"], ["t4", "t1", "t5", "t1"], ["t3", "t1", "t2", "t1"]]
 tails = [tail_row(order) for order in TAIL_ROWS + [order[::-1] for order in TAIL_ROWS[::-1]]]
@@ -481,6 +483,7 @@ tails = [tail_row(order) for order in TAIL_ROWS + [order[::-1] for order in TAIL
 coarse = Row(paired("AAAA", {"A": ("VBP", "i1c")}, "VDD", 1, dummy="VDD"), 6, "p", top=["i1c"],
              bottom=["VDD", "VBP"], tap="VDD",
              bars=[("b", "VBP", 4, "m1", None), ("t", "VDD", 0, "li", [0]), ("t", "VDD", 10, "li", [9])])
+# Fingers of 12 in the cascode lowered I1 by 0.7 %. The wider fingers need more Vsg, which leaves the source less Vds.
 coarse_cascode = Row(["i1c", ("VBPC", 0.5), "i1d", ("VBPC", 0.5), "i1c", ("VBPC", 0.5), "i1d", ("VBPC", 0.5), "i1c",
                       ("VBPC", 0.5), "i1d", ("VBPC", 0.5), "i1c"], 6, "p", top=["i1d"], bottom=["i1c", "VBPC", "VDD"],
                      bars=[("b", "VBPC", 3, "m1", None)], tap="VDD")
