@@ -6,12 +6,12 @@
 * come out nearly equal.
 xmcn clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ drives only the RC
 xmcp clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xr1 clk_b clk_rc VSS sky130_fd_pr__res_high_po_0p35 l=55  $ 55 kohm and 206 fF, 9 ns gap at fast
+xr1 clk_b clk_rc VSS sky130_fd_pr__res_high_po_0p35 l=55  $ 55 kohm and 206 fF, 8.5 ns gap at fast
 xc1 clk_rc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmdn1 dly_mid clk_rc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ strong stack: falling threshold 0.43 to 0.49 VDD
-xmdn2 dly clk_rc dly_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xmdnf dly_mid dly VDD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ rising threshold 0.55 to 0.63 VDD
-xmdp dly clk_rc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 25 fF of phase gates
+xmdn1 dly_mid clk_rc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ strong stack: falling threshold 0.43 to 0.49 VDD
+xmdn2 dly clk_rc dly_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmdnf dly_mid dly VDD VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ rising threshold 0.55 to 0.63 VDD
+xmdp dly clk_rc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 25 fF of phase gates
 
 * PHASE DRIVERS
 xman1 PH1B CLK ph1_mid VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ stacked pair, as strong as the inverter below
@@ -45,11 +45,11 @@ xmbp STROBE strobe_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={w*0.29} as={
 * VOTE
 * VOTE follows STROBE once the latch has settled, and falls with it.
 xmvd vote_bot STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ small beside the resistor
-xr3 vote_rc vote_bot VSS sky130_fd_pr__res_high_po_0p35 l=71  $ 71 kohm, VOTE 11 to 20 ns after STROBE
+xr3 vote_rc vote_bot VSS sky130_fd_pr__res_high_po_0p35 l=76  $ 76 kohm, VOTE 11 to 20 ns after STROBE
 xc3 vote_rc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmvr vote_rc STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ recharges 206 fF in about 1 ns
-xmvn1 vote_mid vote_rc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ strong stack: falling threshold 0.42 to 0.47 VDD
-xmvn2 VOTE vote_rc vote_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xmvnf vote_mid VOTE VDD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 0.1 VDD of hysteresis at fast
-xmvp VOTE vote_rc VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 20 fF of logic clock and wire
+xmvn1 vote_mid vote_rc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ strong stack: falling threshold 0.43 to 0.48 VDD
+xmvn2 VOTE vote_rc vote_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmvnf vote_mid VOTE VDD VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 0.1 VDD of hysteresis at fast
+xmvp VOTE vote_rc VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  $ 20 fF of logic clock and wire
 .ends
