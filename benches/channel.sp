@@ -80,7 +80,7 @@ xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim
 .control
 set num_threads=1
 save v(vdd) v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(done) v(calm) v(xafe.e1) v(xafe.e2) v(xafe.s)
-+ v(xafe.ph1) v(xafe.ph2) v(xafe.xramp.blank_done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2)
++ v(xafe.ph1) v(xafe.ph2) v(xafe.xramp.blank_done_b) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2)
 + v(trim1) v(trim0) vsup#branch
 * The deck holds a calibration of up to 18 clocks (DONE by 18.3 us), then three normal
 * conversions at 0 fF and the fixed ones at 19, 20 and 21 us.
@@ -165,19 +165,19 @@ meas tran e1_off_1 when v(xafe.e1)=half fall=1 from=19.5u
 meas tran e2_off_1 when v(xafe.e2)=half fall=1 from=19.5u
 meas tran s_off_1 when v(xafe.s)=half fall=1 from=19.5u
 meas tran ph2_off_1 when v(xafe.ph2)=half fall=1 from=19.5u
-meas tran blank_1 when v(xafe.xramp.blank_done)=half rise=1 from=19.5u
+meas tran blank_1 when v(xafe.xramp.blank_done_b)=half fall=1 from=19.5u
 meas tran e1_on_2 when v(xafe.e1)=half rise=1 from=20.5u
 meas tran e1_off_2 when v(xafe.e1)=half fall=1 from=20.5u
 meas tran e2_off_2 when v(xafe.e2)=half fall=1 from=20.5u
 meas tran s_off_2 when v(xafe.s)=half fall=1 from=20.5u
 meas tran ph2_off_2 when v(xafe.ph2)=half fall=1 from=20.5u
-meas tran blank_2 when v(xafe.xramp.blank_done)=half rise=1 from=20.5u
+meas tran blank_2 when v(xafe.xramp.blank_done_b)=half fall=1 from=20.5u
 meas tran e1_on_3 when v(xafe.e1)=half rise=1 from=21.5u
 meas tran e1_off_3 when v(xafe.e1)=half fall=1 from=21.5u
 meas tran e2_off_3 when v(xafe.e2)=half fall=1 from=21.5u
 meas tran s_off_3 when v(xafe.s)=half fall=1 from=21.5u
 meas tran ph2_off_3 when v(xafe.ph2)=half fall=1 from=21.5u
-meas tran blank_3 when v(xafe.xramp.blank_done)=half rise=1 from=21.5u
+meas tran blank_3 when v(xafe.xramp.blank_done_b)=half fall=1 from=21.5u
 let e1_ns_1 = (e1_off_1 - e1_on_1)*1e9
 let e2_ns_1 = (e2_off_1 - e1_off_1)*1e9
 let slack_ns_1 = (ph2_off_1 - s_off_1)*1e9

@@ -6,6 +6,11 @@ vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclk clk_src clk 50
 
+* BIAS
+* The product's bias cell: the ramp controller's timers copy VBP, as I1 does.
+ibias vdd ibias 10u
+xbias ibias vbn vbnc vbp vbpc vbz vbc vdd 0 bias
+
 * DET
 * High through PH1 and the preset, a false rise 10 ns into E1, the coarse crossing at 650 ns and
 * the fine one at 760 ns. The detector's delay is taken as 20 ns here.
@@ -16,7 +21,7 @@ cdet det 0 5f
 
 * DEVICES UNDER TEST
 xphase clk ph1 ph1b ph2 ph2b strobe vote vdd 0 phasegen
-xramp ph2 det p e1 e1b e2 e2b s sb vdd 0 rampctl
+xramp ph2 det vbp p e1 e1b e2 e2b s sb vdd 0 rampctl
 
 * LOADS
 * Gate loads of the sampnet, trimdac, comparator and core, as in the channel.
@@ -33,10 +38,12 @@ ce2 e2 0 10f
 ce2b e2b 0 10f
 cs s 0 15f
 csb sb 0 15f
+* The gate of the I1 source (48/1, in saturation) on VBP.
+cvbp vbp vdd 0.3p
 
 .control
 set num_threads=1
-save v(ph1) v(ph2) v(strobe) v(vote) v(p) v(e1) v(e2) v(s) v(det) v(xramp.blank_done) v(vdd)
+save v(ph1) v(ph2) v(strobe) v(vote) v(p) v(e1) v(e2) v(s) v(det) v(xramp.blank_done_b) v(vbp) v(vdd)
 tran 0.05n 2.6u
 meas tran vdd_v find v(vdd) at=0.1u
 let half = vdd_v/2
@@ -62,7 +69,7 @@ meas tran s_rise when v(s)=half rise=1 from=1.4u
 meas tran s_fall when v(s)=half fall=1 from=1.4u
 meas tran e1_rise when v(e1)=half rise=1 from=1.4u
 meas tran e1_fall when v(e1)=half fall=1 from=1.4u
-meas tran blank_rise when v(xramp.blank_done)=half rise=1 from=1.4u
+meas tran blank_end when v(xramp.blank_done_b)=half fall=1 from=1.4u
 meas tran det_fall when v(det)=half fall=1 from=1.7u
 meas tran det_coarse when v(det)=half rise=1 from=1.6u
 meas tran ph2_end when v(ph2)=half fall=1 from=1.9u
@@ -71,7 +78,7 @@ meas tran s_outside_ph2_v max v(s) from=ph2_end to=ph2_next
 let s_outside_ph2_mv = s_outside_ph2_v*1e3
 let preset_ns = (p_fall - p_rise)*1e9
 let s_after_preset_ns = (s_rise - p_rise)*1e9
-let blank_ns = (blank_rise - e1_rise)*1e9
+let blank_ns = (blank_end - e1_rise)*1e9
 let e1_ns = (e1_fall - e1_rise)*1e9
 let det_to_s_ns = (s_fall - det_fall)*1e9
 let e1_after_crossing_ns = (e1_fall - det_coarse)*1e9

@@ -4,7 +4,7 @@ xbias IBIAS VBN VBNC VBP VBPC VBZ VBC VDD VSS bias
 xsamp X VO VH VCM EXP EXN VEXH VEXL PH1 PH1B PH2 PH2B CALM VDD VSS sampnet
 xtrim X TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CALM VTRH VTRL PH2 VDD VSS trimdac
 xcomp VH VCM STROBE CALM PH2 COMP VBC VDD VSS comp
-xramp PH2 DET P E1 E1B E2 E2B S SB VDD VSS rampctl
+xramp PH2 DET VBP P E1 E1B E2 E2B S SB VDD VSS rampctl
 xphase CLK PH1 PH1B PH2 PH2B STROBE VOTE VDD VSS phasegen
 
 * ESTIMATED WIRING

@@ -1,46 +1,97 @@
-.subckt rampctl PH2 DET P E1 E1B E2 E2B S SB VDD VSS
+.subckt rampctl PH2 DET VBP P E1 E1B E2 E2B S SB VDD VSS
 
-* PHASE
-xph2b PH2 VSS VSS VDD VDD ph2_b sky130_fd_sc_hd__inv_1
+* Static CMOS and precharged nodes. Every precharged node is set up while PH2 is low and changes at
+* most once in PH2, so it needs no clock of its own and each edge is one event. Both timers charge a
+* MOS capacitor from a copy of the I1 bias (VBP) up to the threshold of an NMOS, so their times
+* scale as C Vt / I: they halve with twice IBIAS and hardly follow VDD. A weak PMOS fed back from
+* the threshold device's output lifts the ramp node to VDD once it trips, so each timer output falls
+* in a fraction of a nanosecond. Only the threshold devices see the ramps.
 
-* PRESET WINDOW
-xr1 PH2 preset_rc VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm
-xc1 preset_rc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF: about 15 ns
-xd1a preset_rc VSS VSS VDD VDD preset_done_b sky130_fd_sc_hd__inv_1
-xd1b preset_done_b VSS VSS VDD VDD preset_done sky130_fd_sc_hd__inv_1
-xp ph2_b preset_done VSS VSS VDD VDD preset sky130_fd_sc_hd__nor2_1
+* PRESET TIMER
+* preset_ramp charges from PH2's start; preset_done_b falls at the threshold of xmtp and ends P.
+* Capacitor: xctp and the gate and junction loads of preset_ramp, about 22 fF. Threshold: the Vt of
+* xmtp plus the overdrive that discharges preset_done_b, about 0.8 V at tt.
+xmcp preset_ramp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 1.5 uA at tt: a fifth of the 11.5/1 diode that sets VBP, same length; narrow, so it copies long
+xctp VDD preset_ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 19 fF of gate oxide; low Vt keeps it inverted up to the threshold at 1.6 V
+xmrp preset_ramp preset_seen_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum; overrides the weak xmfp at the end of PH2
+xmtp preset_done_b preset_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ threshold device; longer than minimum for a steadier Vt, and stronger than xmhp so preset_done_b waits for the reset of preset_ramp
+xmhp preset_done_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ precharge, weaker than xmtp
+xmfp preset_ramp preset_done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ feedback lift, weak so xmrp wins the reset
 
-* BLANKING
-* A DET rise counts as the coarse crossing only once this delay has passed, about 40 ns after E1
-* starts. That hides the preset edge and a DET left high from PH1.
-xr2 PH2 blank_rc VSS sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
-xc2 blank_rc VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
-xd2a blank_rc VSS VSS VDD VDD blank_done_b sky130_fd_sc_hd__inv_1
-xd2b blank_done_b VSS VSS VDD VDD blank_done sky130_fd_sc_hd__inv_1
+* PRESET PULSE
+* P is high while PH2 is high and preset_done_b has not fallen.
+xmpa p_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum: drives one inverter
+xmpb p_b preset_done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmna p_b PH2 p_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ twice the width for the series pair
+xmnb p_m preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmop P p_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ drives the 4 um preset switch and its wire, about 30 fF
+xmon P p_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 
-* SAMPLING WINDOW
-xsd PH2 VSS VSS VDD VDD ph2_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ S closes after the preset has started
+* PRESET SEEN
+* High while PH2 is low, discharged once P has risen. It closes S after the preset has started,
+* releases preset_ramp, and at PH2's fall it opens S before stop can be cleared.
+xmhs preset_seen_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ long for leakage (preset_seen_b floats low through PH2), wide so S opens first at PH2's fall
+xmps preset_seen_b P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum: nothing opposes it
 
-* CROSSINGS
-xcoarse DET blank_done PH2 VSS VSS VDD VDD coarse sky130_fd_sc_hd__dfrtp_1
-xdetb DET VSS VSS VDD VDD det_b sky130_fd_sc_hd__inv_1
-xstop det_b coarse ph2_late VSS VSS VDD VDD stop sky130_fd_sc_hd__dfrtp_1
+* BLANKING TIMER
+* A DET rise counts as the coarse crossing only after this time from the start of E1. It hides the
+* preset edge and a DET left high from PH1. blank_ramp charges from the end of the preset;
+* blank_done_b falls at the threshold of xmtb. Capacitor: xctb and the loads of blank_ramp.
+* Threshold: the Vt of xmtb plus a small overdrive, about 0.65 V at tt.
+xmcb blank_ramp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 2.4 uA at tt: 0.4 of the 11.5/1 diode that sets VBP, same length; its drain sits lower, so it copies long
+xctb VDD blank_ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4.3 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 157 fF of drawn gate oxide, about 150 fF as the ramp sees it with its loads: 41.5 ns at tt and 37.3 ns at fast (timing bench), where the earliest crossing ends E1 44 ns after its start; low Vt keeps it inverted up to the threshold at 1.6 V
+xmrb blank_ramp preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum; overrides the weak xmfb
+xmtb blank_done_b blank_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ threshold device, as xmtp
+xmhb blank_done_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ precharge, weaker than xmtb
+xmfb blank_ramp blank_done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ feedback lift, weak so xmrb wins the reset
 
-* RAMPS
-xe1 ph2_b preset_done_b coarse VSS VSS VDD VDD e1_raw sky130_fd_sc_hd__nor3_1
-xcb coarse VSS VSS VDD VDD coarse_b sky130_fd_sc_hd__inv_1
-xe2 coarse_b stop VSS VSS VDD VDD e2_raw sky130_fd_sc_hd__nor2_1
-xsb ph2_late VSS VSS VDD VDD ph2_late_b sky130_fd_sc_hd__inv_1
-* S is gated by PH2 itself and stop is cleared only by the delayed phase, so S is low before stop
-* falls. Cleared from PH2, stop lost the race to ph2_late and S pulsed for 0.15 ns at every PH2 fall.
-xs ph2_late_b stop ph2_b VSS VSS VDD VDD s_raw sky130_fd_sc_hd__nor3_1
+* ARMED
+* Rises once the blanking is over and DET has been seen low, and holds through DET's rise. The
+* reset follows blank_done_b, so armed is driven low for as long as the blanking runs.
+xmaa armed_m blank_done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ long: a minimum-length PMOS leaks 3.7 nA at fast, which would arm the node while DET is high
+xmab armed DET armed_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmar armed blank_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum
 
-* DRIVERS
-xop preset VSS VSS VDD VDD P sky130_fd_sc_hd__buf_2
-xoe1 e1_raw VSS VSS VDD VDD E1 sky130_fd_sc_hd__buf_1
-xoe1b e1_raw VSS VSS VDD VDD E1B sky130_fd_sc_hd__inv_1
-xoe2 e2_raw VSS VSS VDD VDD E2 sky130_fd_sc_hd__buf_1
-xoe2b e2_raw VSS VSS VDD VDD E2B sky130_fd_sc_hd__inv_1
-xos s_raw VSS VSS VDD VDD S sky130_fd_sc_hd__buf_2
-xosb s_raw VSS VSS VDD VDD SB sky130_fd_sc_hd__inv_2
+* COARSE CROSSING
+* coarse_b falls at the first DET rise once armed, and stays low to the end of PH2.
+xmhc coarse_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ long for 3 pA of leakage at fast: coarse_b floats low after the fine crossing
+xmca coarse_b DET coarse_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum; DET on top so false rises before arming share no charge
+xmcc coarse_m armed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+
+* STOP
+* Rises at the first DET fall after the coarse crossing; cleared after S has opened at PH2's fall.
+xmsa stop_m coarse_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ twice minimum: DET fall to S open
+xmsb stop DET stop_m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmsr stop preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum
+xmsk stop S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ keeper while S is closed, against E2's rise (it lifted the floating node 0.5 V) and the stack's 7 nA of leakage at fast; at l = 1 it held stop at 0.58 V at slow
+
+* COARSE RAMP
+* E1 runs from the end of the preset to the coarse crossing.
+xmpdp preset_done preset_done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum inverter, twice the PMOS width
+xmpdn preset_done preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme1a E1B preset_done VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ E1B drives an 8 um steering gate and 30 fF
+xme1b E1B coarse_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme1c E1B preset_done e1_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme1d e1_m coarse_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmoe1p E1 E1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ drives the 8 um dump gate and 30 fF
+xmoe1n E1 E1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+
+* FINE RAMP
+* E2 runs from the coarse crossing to stop.
+xme2a e2_m coarse_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ series pair: twice minimum
+xme2b E2 stop e2_m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme2c E2 coarse_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum: 1 um steering gates and 15 fF
+xme2d E2 stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmoe2p E2B E2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 1 um steering gate and 15 fF
+xmoe2n E2B E2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+
+* SAMPLING SWITCH
+* S is closed from the preset's start to stop, and only in PH2: preset_seen_b rises at PH2's fall,
+* and stop is cleared only after preset_ramp's reset has let preset_done_b rise.
+xmsw1 s_m preset_seen_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ series pair for the switch's 1 um gates and 20 fF
+xmsw2 S stop s_m VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmsw3 S preset_seen_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ opens S within a nanosecond of DET's fall
+xmsw4 S stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xmosbp SB S VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ the switch's 1 um gates and 20 fF
+xmosbn SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 .ends
