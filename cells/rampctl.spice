@@ -68,13 +68,16 @@ xmsr stop preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29
 xmsk stop S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ keeper while S is closed, against E2's rise (it lifted the floating node 0.5 V) and the stack's 7 nA of leakage at fast; at l = 1 it held stop at 0.58 V at slow
 
 * COARSE RAMP
-* E1 runs from the end of the preset to the coarse crossing.
+* E1 runs from the end of the preset to the coarse crossing. PH2 gates it too, because coarse_b
+* is precharged at PH2's fall before preset_done falls, which pulsed E1 for 0.2 ns.
 xmpdp preset_done preset_done_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum inverter, twice the PMOS width
 xmpdn preset_done preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 xme1a E1B preset_done VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ E1B drives an 8 um steering gate and 30 fF
 xme1b E1B coarse_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xme1c E1B preset_done e1_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xme1d e1_m coarse_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme1e E1B PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme1c E1B preset_done e1_m VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ three in series: three times minimum
+xme1d e1_m coarse_b e1_n VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xme1f e1_n PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 xmoe1p E1 E1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ drives the 8 um dump gate and 30 fF
 xmoe1n E1 E1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 
