@@ -2,8 +2,8 @@
 
 * Static CMOS and precharged nodes. Every precharged node is set up while PH2 is low and changes at
 * most once in PH2, so it needs no clock of its own and each edge is one event. Both timers charge a
-* MOS capacitor from a copy of the I1 bias (VBP) up to the threshold of an NMOS, so their times
-* scale as C Vt / I: they halve with twice IBIAS and hardly follow VDD. A weak PMOS fed back from
+* capacitor from a copy of the I1 bias (VBP) up to the threshold of an NMOS, so their times scale
+* as C Vt / I: they halve with twice IBIAS and hardly follow VDD. A weak PMOS fed back from
 * the threshold device's output lifts the ramp node to VDD once it trips, so each timer output falls
 * in a fraction of a nanosecond. Only the threshold devices see the ramps.
 
@@ -36,12 +36,13 @@ xmps preset_seen_b P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} a
 * BLANKING TIMER
 * A DET rise counts as the coarse crossing only after this time from the start of E1. It hides the
 * preset edge and a DET left high from PH1. blank_ramp charges from the end of the preset;
-* blank_done_b falls at the threshold of xmtb. Capacitor: xctb and the loads of blank_ramp.
-* Threshold: the Vt of xmtb plus a small overdrive, about 0.65 V at tt. Mismatch moves the time by
-* about 1.3 ns (sigma of 10 samples at fast), mostly through the bias cell's VBP, which moves I1
-* the same way.
+* blank_done_b falls at the threshold of xmtb. Capacitor: xctb, a MIM like Cf and CL, so the time
+* follows the coarse ramp over the cap corners. A gate-oxide capacitor did not, and at ss with low
+* R and C it hid the +200 fF crossing. Threshold: the Vt of xmtb plus a small overdrive, about
+* 0.65 V at tt. Mismatch moves the time by about 1.3 ns (sigma of 10 samples at fast), mostly
+* through the bias cell's VBP, which moves I1 the same way.
 xmcb blank_ramp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9.2 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 1.5 uA at tt from VBP; twice the length of the 11.5/1 diode, and four times the area of a 4.6/1 copy for half its mismatch
-xctb VDD blank_ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=3.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ 98 fF of drawn gate oxide, about 100 fF as the ramp sees it with its loads: 41.7 ns at tt and 37.3 ns at fast (timing bench), where the earliest crossing ends E1 44 ns after its start; low Vt keeps it inverted up to the threshold at 1.6 V
+xctb blank_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ 67 fF: 41.0 ns at slow, where the row asks 35, and 32.0 ns at ss with low R and C, 6.5 ns before its earliest crossing
 xmrb blank_ramp preset_done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ minimum; overrides the weak xmfb
 xmtb blank_done_b blank_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ threshold device; four times the gate area of xmtp, which halves its share of the blanking's mismatch
 xmhb blank_done_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ precharge, weaker than xmtb
