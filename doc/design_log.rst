@@ -853,3 +853,173 @@ machine, and they fell by 20 %.
 The run stays over the 40 minutes and 200 core-minutes of its budget, and the tt channel deck over
 its 5 minutes; both stand on the pending list until the clocking blocks have fewer devices and
 edges.
+
+Phase generator in static CMOS
+------------------------------
+
+The phase generator is now 32 transistors, 3 poly resistors and 3 MIM capacitors, against 78
+transistors, 4 resistors and 4 capacitors in kit cells. One RC-delayed copy of CLK sets both
+non-overlap gaps, and STROBE and VOTE each come from an RC ramp into a four-transistor Schmitt
+stage. STROBE and VOTE fall with PH1 instead of at edges of their own. In the timing bench
+(schematic) the gap reads 10.7, 15.3 and 8.5 ns at tt, slow and fast, STROBE 26.1, 35.7 and
+22.7 ns after PH1, and VOTE 14.3, 19.2 and 11.7 ns after STROBE. At the six crossed corners STROBE
+stays within 23.1 to 37.0 ns.
+
+Problems met on the way:
+
+- The six-transistor Schmitt trigger's thresholds moved with the corner (0.66 to 0.73 VDD rising,
+  0.28 to 0.41 VDD falling), which added to the spread of the RC delay. Each stage now has
+  feedback on the threshold that is not timed. The timed threshold is the stack's switching point,
+  which stays within 0.49 to 0.55 VDD for STROBE.
+- The RC time constant alone runs from 14.7 ns at ss with low R and C to 28.9 ns at ff with high R
+  and C, so a pure RC STROBE spread from 20.8 to 36.2 ns over the nine corners. A w = 0.42,
+  l = 0.3 pull-up in series with the resistor adds a delay that is longest at ss, which brings the
+  ratio of latest to earliest from 1.74 to 1.66.
+- With a minimum-width feedback device the STROBE stage kept 0.017 VDD of hysteresis at fast. An
+  8 um stack raises the fast threshold to 0.55 VDD, which gives 22.7 to 37.0 ns with 0.11 VDD of
+  hysteresis.
+- The first clock-delay stage had thresholds of 0.45 and 0.29 VDD, so PH1 started 21 ns after CLK
+  rose while PH2 started 11 ns after it fell. The mirrored stage (NMOS stack) puts both thresholds
+  about 0.45 VDD from their rail.
+- Doubling the clock and VOTE stages did not sharpen their edges, because the input ramp sets the
+  output slope, and it cost 1.9 uA. They are back at the narrower size. VOTE rises in 1.6 ns (10 to
+  90 %), which the logic's clock pin accepts.
+
+Ramp controller on transistors
+------------------------------
+
+The kit-cell ramp controller (128 transistors, two resistors and two MIM capacitors) is now 50
+hand-written transistors, a low-Vt PMOS gate capacitor for the preset timer and a MIM capacitor
+for the blanking. Nodes precharged while PH2 is low
+replace the flip-flops, and each changes at most once in PH2: ``armed`` (blanking over and DET
+seen low), ``coarse_b`` (first DET rise once armed) and ``stop`` (first DET fall after it).
+
+The preset and the blanking are timers. Each charges a capacitor from a copy of VBP up to an NMOS
+threshold, and a weak PMOS lifts the ramp to VDD once it trips, so the output switches in well
+under a nanosecond and only the threshold device sees a ramp. The blanking therefore scales with
+I1, halves at 2 MS/s with twice IBIAS, and follows Vt rather than VDD (E7). Its capacitor is a
+67 fF MIM, like Cf and CL, so it also follows the coarse ramp over the cap corners. In the timing
+bench (schematic, product bias cell, commit 1f8b9d6) it reads 33.2, 41.0 and 26.4 ns at tt, slow
+and fast, and 26.3 to 40.5 ns at the six crossed corners. In the channel runs of the same tree the
+blanking ends 20.0, 14.1 and 18.0 ns before the earliest crossing at tt, slow and fast, and in the
+core bench every one of the nine corners converts -200, 0 and +200 fF within 0.18 % of the
+capacitor ratio.
+
+Problems met on the way:
+
+- The timer capacitors were first wired with the drain on the ramp node, because the kit's port
+  order is drain, gate, source, bulk. The ramps then saw only a junction, the blanking lasted
+  1.4 ns and the false DET rise ended E1. The gate is now on the ramp node.
+- Nothing drove ``stop`` between the preset and the fine crossing. At tt it rose to 0.2 V when DET
+  fell in E1, from charge left on the middle node of its PMOS stack, and to 0.49 V when E2 rose. An
+  NMOS keeper gated by S now holds it. At l = 1 the keeper overpowered the PMOS stack at slow, S
+  never opened and read 1.61 V outside PH2. At l = 4 the stack wins (0.87 ns from DET to S at slow)
+  and the keeper still covers 7 nA of leakage at fast.
+- ``armed`` was first reset from the preset timer and floated low during the blanking. The middle
+  node of its PMOS stack shared 0.44 V onto it at fast, and the false DET rise ended E1. Its reset
+  now follows the blanking timer, so it is driven low while the blanking runs.
+- A 0.42/0.15 PMOS with its gate at VDD leaks 3.7 nA at ff and 85 C, 3.4 pA at l = 0.5. The
+  floating ``preset_seen_b`` rose 0.3 V in the first 50 ns of E1. The precharge devices and the
+  ``armed`` stack are now l = 0.5.
+- Ten mismatch samples of the timing bench spread the blanking by 1.5 ns (sigma) at fast, and 2 of
+  10 fell under 35 ns at ff with a 1.6 V supply. Samples with the same seed moved together across
+  sizings, so most of it is the bias cell's VBP, which moves I1 by the same fraction. Four times
+  the gate area in the timer's current copy (9.2/2) and threshold device (0.84/1) brought the
+  sigma to 1.3 ns. No row samples the timing bench, and the samples at ff and 1.6 V were not rerun
+  after this change.
+- The level of S outside PH2 rose from 0.04 to about 8 mV, coupling at the PH2 edge through the
+  precharged nodes. SB now follows S by one inverter delay instead of leading it.
+- The offset before calibration moved from 22.2 to 24.3 mV at tt (work-tree channel run), because
+  the preset now ends on a timer of its own.
+- The blanking capacitor was first a low-Vt PMOS gate (98 fF), which gave 41.7, 44.8 and 37.3 ns at
+  tt, slow and fast and 36.9 to 45.4 ns at every crossed corner. Gate oxide does not follow the MIM
+  corner of the output node, so at ss with low R and C the coarse ramp reached the +200 fF crossing
+  38.5 ns after E1 started while the blanking ran to 45.1 ns. E1 ran on and VH ended at the rail
+  (``make crossed``, core bench gain error 141 %). With the MIM the blanking there is 32.0 ns,
+  6.5 ns before that crossing. The price is that the blanking falls under the 35 ns of the slow
+  corner's row at six of the nine corners (26.3 ns at ff with a 1.6 V supply). The false DET rise
+  of the timing bench is still ignored at every corner, and every corner of the core bench
+  converts correctly, but the time of the preset's own false crossing at those corners has not
+  been measured.
+- At PH2's fall coarse_b was precharged 0.2 ns before preset_done fell, so E1 pulsed to the rail
+  for 0.2 ns at every clock (two extra edges a clock in the profile). E1 is now gated by PH2 as
+  well.
+- The model bench stopped with "unknown subckt" once no clocking block used a kit cell, because
+  its command decks take the kit buffer and inverter through the listed cells. The bench now lists
+  ``sky130_fd_sc_hd__buf_2`` and ``sky130_fd_sc_hd__inv_1`` itself. The noise and zcd benches still
+  load DET with a kit inverter, about the gate load of the new ramp controller.
+
+Finger counts in the drawn core
+-------------------------------
+
+We measured what fewer, wider fingers could save the channel decks. In a copy of the tt channel
+run the extracted core's parallel identical devices were merged into one instance each, and the 23
+dummies with every terminal on one net were removed, which leaves 55 of 181 MOS devices. The Newton
+iterations and time points stayed the same (266,802 against 266,824), the circuit equations fell
+from 3407 to 2777, and the held outputs moved by less than 10 uV. Run beside a copy of the
+unchanged deck and cut to 3.05 us, the merged netlist took 22 % less analysis time on average over
+six pairs (17 % with the tails left unmerged). Same-deck pairs differ by up to 22 % on the shared
+machine, so only the mean says anything. Merged copies share one mismatch draw, so this netlist was
+an experiment only.
+
+The tails stay at w = 2, l = 2, like the reference units. At 0.3 V of drain one w = 4 finger
+carries 8.3, 13.5 and 3.9 % more than two w = 2 units at tt, slow and fast, and a w = 3 finger 1.8,
+5.6 and -1.4 %, which cannot be sized away. The dummies stay for matching, and the input pair keeps
+its common centroid.
+
+What matching allows was drawn and checked (DRC and LVS clean): the Miller devices as two fingers
+of 20 with no dummies, the stage 2 to 4 pairs as one finger of 10 a side, and the coarse steering
+switches as one finger of 8 each. That removed 14 devices and saved about 7 % of the run time, with
+a wide scatter, while the detector's delay rose from 14.28 to 14.40 ns (a row that is already
+missed), the calibrated offset at tt from 1.18 to 1.32 mV, and the core's height from 176.5 to
+185.5 um. We kept the layout. On the way, three fingers of 12 in the coarse cascode lowered I1 by
+0.7 %, because wider PMOS fingers need more Vsg and leave the near-triode source less Vds, and the
+held outputs moved by one trim step. Grouping each Miller device's fingers around a shared drain
+cut its extra drain junction on o1p from 7.2 to 0 um2.
+
+Run time after the clocking blocks
+----------------------------------
+
+``make profile`` reruns the tt channel deck of a sign-off run alone on one thread and counts the
+accepted time points that follow each edge (within 20 ns). Before is the clean-clone CI run of
+4651495, after the work-tree sign-off run of 73d1cf1 (both core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 4651495
+     - 73d1cf1
+   * - wall time alone on one thread
+     - 7.4 min (433 s of analysis)
+     - 4.4 min (254 s)
+   * - Newton iterations
+     - 266,715
+     - 210,140
+   * - accepted and rejected points
+     - 56,164 and 23,302
+     - 46,691 and 18,670
+   * - points a clock after STROBE, PH2, DET, S, VOTE
+     - 369, 358, 237, 231, 214
+     - 277, 325, 66, 282, 202
+   * - after PH1, CLK, P, E1, E2
+     - 156, 155, 138, 117, 61
+     - 178, 61, 129, 71, 16
+   * - away from every edge
+     - 453
+     - 457
+
+The iterations fell by 21 % and the time of an iteration by about a third, since the clocking
+blocks lost about 120 transistors. The deck runs within its 5 minutes on one thread, although it still
+takes about twice the 100,000 iterations of the first budget. Most points now follow the
+comparator's strobe and vote (its latch regenerates there) and the PH2 and S edges, which move the
+trim array and the sampling switch.
+
+The work-tree sign-off run of 73d1cf1 (``signoff run`` of both configurations on 8 cores, with
+``make crossed`` running beside it for its first 17 minutes) took 28.3 minutes of wall time and
+181 core-minutes of user time. Its 23 channel runs took 4.7 to 6.2 min each, 125 of 185
+run-minutes, the three sweeps 3.4 to 3.7 min, the model bench 2.9 to 3.0 min a corner and the
+planted faults 9.1 min. The fewer-finger core measured above would take about 7 % more off.
+
+INL on transistors fell from 0.66, 0.50 and 0.60 mV to 0.26, 0.23 and 0.47 mV at tt, slow and fast
+in the same run. We have not found which change of the ramp controller did it.

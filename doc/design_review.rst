@@ -269,10 +269,12 @@ that covers it.
      - The clean-clone CI run took 118.5 of its 120 minutes, 85 % of it the 23 channel runs, and 7
        of the 23 calibration clocks decided nothing.
      - serious
-     - One vote a clock (16 clocks), and a channel deck 6 us shorter. Fewer devices and edges in
-       the clocking blocks are still to come.
-     - Row ``cal_clocks_vote``, the profile in the design log ("One vote a clock"), and the CI
-       time on the pending list (``ci_time``, ``channel_time``).
+     - One vote a clock (16 clocks), a channel deck 6 us shorter, and clocking blocks in static
+       CMOS: the phase generator is 32 transistors and the ramp controller 50 and two capacitors,
+       against 206 transistors in kit cells.
+     - Row ``cal_clocks_vote`` and the profiles in the design log ("One vote a clock", "Run time
+       after the clocking blocks"): the tt channel deck took 210,140 Newton iterations and
+       4.4 minutes alone on one thread, against 334,305 iterations before both changes.
    * - D4
      - ``make channel`` on a fresh clone gave no value for any core row (no GDS) and then stopped
        for want of matplotlib.
@@ -285,8 +287,13 @@ that covers it.
      - The fixed-RC blanking misses 35 ns at three of the six crossed corners and hides the lowest
        crossings at 2 MS/s.
      - minor
-     - Open. The blanking must be set by the bias current.
-     - The pending rows ``crossed_blanking`` and ``stretch_2ms``.
+     - The blanking is a timer that charges a MOS capacitor from a copy of the I1 bias up to an
+       NMOS threshold, so it scales with the ramps and halves at 2 MS/s.
+     - Row ``blanking`` at slow and the timing bench at every corner (33.2, 41.0 and 26.4 ns),
+       row ``blanking_margin`` (20.0, 14.1 and 18.0 ns), the core bench at the nine corners of
+       ``make crossed``, and the stretch rows ``inl_2ms`` and ``offset_2ms``, which printed 0.24
+       and 0.73 mV in the work-tree sign-off run of 73d1cf1 (design log, "Ramp controller on
+       transistors").
    * - D6
      - Some figures say less than they seem to: the offset before calibration is read in
        calibration mode, the sweeps run at code 64, the supply current leaves out the reference
@@ -320,7 +327,8 @@ that covers it.
      - serious
      - The budget is the run's time on one thread and the sum of every bench's core-minutes, and
        the channel decks hold the longest calibration that the bench accepts (18 clocks).
-     - The pending rows ``channel_time`` and ``ci_time`` with the figures of the clean-clone run.
+     - ``make profile``: the tt channel deck alone on one thread, and the sign-off run's time and
+       core-minutes, both in the design log ("Run time after the clocking blocks").
    * - E5
      - With the search on the falling edge of the flow's 10 ns test clock, the comparator-to-trim
        path had -0.40 ns of slack at slow.
@@ -339,5 +347,9 @@ that covers it.
      - A bias-set blanking still moves with its own capacitor and threshold (27.9 ns at ss with low
        C for a MIM sized for 35 ns at slow).
      - minor
-     - Open, with D5.
-     - Not yet.
+     - The timer's capacitor is a MIM like the output node's, and its threshold an NMOS Vt, both
+       named in the cell, so the time follows the ramp over the cap corners and Vt rather than
+       VDD. A gate-oxide capacitor hid the +200 fF crossing at ss with low R and C.
+     - Timing and core benches at the nine corners (design log): 26.3 to 41.0 ns, under the slow
+       corner's 35 ns at six of them (pending row ``crossed_blanking``), with every corner
+       converting correctly. Ten mismatch samples spread it by 1.3 ns (sigma, before the MIM).

@@ -23,8 +23,8 @@ every figure at each corner with its source, and the main curves.
 | trimdac | `cells/trimdac.spice` | 127 units of 5 fF switched between VTRH and VTRL, plus the calibration half step |
 | comp | `cells/comp.spice` | input switch, preamplifier with offset storage in PH2, StrongARM latch, SR latch |
 | bias | `cells/bias.spice` | 10 uA reference of four w = 2 units (the tails' own), mirror and cascode biases |
-| rampctl | `cells/rampctl.spice` | kit cells: preset window, blanking, E1 to E2 on DET rise, S open on DET fall |
-| phasegen | `cells/phasegen.spice` | kit cells: non-overlapping phases, STROBE and VOTE |
+| rampctl | `cells/rampctl.spice` | static CMOS: preset and blanking timers charged from the I1 bias, E1 to E2 on DET rise, S open on DET fall |
+| phasegen | `cells/phasegen.spice` | static CMOS: non-overlapping phases, STROBE and VOTE from RC delays into Schmitt stages |
 | core, afe | `cells/core.spice`, `cells/afe.spice` | the core (zcd, isrc, ssw) and the whole analog channel |
 | cal | `rtl/gonda_cal.sv` | start-up calibration logic |
 
@@ -67,64 +67,65 @@ full-scale outputs. It also runs 200 seeded calibrations with the noise on. The 
 
 ## Results
 
-The figures come from the `.ci/run` of a clean clone of commit 4651495 (one vote a clock, the bias
-reference in the tails' unit), which ran `signoff run signoff/core.toml` and `signoff run
-signoff/gonda.toml` on 8 cores, except where the source says otherwise. Every value in it equals
-that of the earlier run of 2c93fcd. The datasheet gives each row at every corner. Later commits change no
-deck, cell or configuration that these runs read. Every deck that instantiates `core` simulates
-its Magic extraction (capacitance only) with the other blocks as schematics with junction areas
-and estimated wire loads. signoff's table labels the rows of a models configuration "schematic"
-even then, so the source column below says which. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V,
--20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+The figures come from the work-tree sign-off run of commit 73d1cf1 (clocking blocks in static
+CMOS), which ran `signoff run signoff/core.toml` and `signoff run signoff/gonda.toml` on 8 cores,
+except where the source says otherwise. The next commit moved the blanking timer's capacitor to a
+MIM (design log), which the rows below do not include: in the channel runs of that tree the
+offset after calibration read 1.25, 0.06 and 0.63 mV and the full-scale error 2.10, 0.70 and
+1.06 mV at tt, slow and fast. The datasheet gives each row at every corner. Every deck that
+instantiates `core` simulates its Magic extraction (capacitance only) with the other blocks as
+schematics with junction areas and estimated wire loads. signoff's table labels the rows of a
+models configuration "schematic" even then, so the source column below says which. Corners: tt
+(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| full-scale error, whole channel (function) | <= 10 mV | 3.28 mV | 1.12 mV | 2.86 mV | core extracted, bench `channel` |
-| gain error, 17 points | <= 1.5 % | 0.27 % | 0.040 % | 0.45 % | core extracted, bench `sweep` |
-| INL, 17 points | <= 1.5 mV | 0.66 mV | 0.50 mV | 0.60 mV | core extracted, bench `sweep` |
-| alternating full scale against the line | <= 1.5 mV | 0.66 mV | 0.39 mV | 0.63 mV | core extracted, bench `sweep` |
-| offset after calibration | <= 2 mV | 1.18 mV | 0.51 mV | 0.61 mV | core extracted, bench `channel` |
-| offset before calibration, reset code, calibration mode (printed only) | none | 22.2 mV | 21.4 mV | 24.8 mV | core extracted, bench `channel` |
+| full-scale error, whole channel (function) | <= 10 mV | 2.12 mV | 0.69 mV | 1.08 mV | core extracted, bench `channel` |
+| gain error, 17 points | <= 1.5 % | 0.15 % | 0.097 % | 0.17 % | core extracted, bench `sweep` |
+| INL, 17 points | <= 1.5 mV | 0.26 mV | 0.23 mV | 0.47 mV | core extracted, bench `sweep` |
+| alternating full scale against the line | <= 1.5 mV | 0.28 mV | 0.14 mV | 0.56 mV | core extracted, bench `sweep` |
+| offset after calibration | <= 2 mV | 1.25 mV | 0.06 mV | 0.63 mV | core extracted, bench `channel` |
+| offset before calibration, reset code, calibration mode (printed only) | none | 24.3 mV | 23.2 mV | 26.5 mV | core extracted, bench `channel` |
 | mismatch, 20 samples at slow, worst | <= 3 mV | | 1.20 mV | | core extracted, bench `channel` |
 | calibration time | <= 40 clocks | 16 | 16 | 16 | core extracted with RTL, bench `channel` |
 | calibration time, one vote a clock (project row) | <= 18 clocks | 16 | 16 | 16 | core extracted with RTL, bench `channel` |
-| last trim change before PH1 falls (project row) | >= 120 ns | 447 ns | 426 ns | 458 ns | core extracted with RTL, bench `channel` |
-| first conversion after DONE against a later one (project row) | <= 0.1 mV | 0.026 mV | 0.027 mV | 0.085 mV | core extracted with RTL, bench `channel` |
+| last trim change before PH1 falls (project row) | >= 120 ns | 448 ns | 429 ns | 456 ns | core extracted with RTL, bench `channel` |
+| first conversion after DONE against a later one (project row) | <= 0.1 mV | 0.038 mV | 0.050 mV | 0.033 mV | core extracted with RTL, bench `channel` |
 | output noise (estimate from .noise) | <= 700 uV rms | 491 uV | 238 uV | 436 uV | core extracted, bench `noise` |
-| supply current | <= 500 uA | 227 uA | | | core extracted, bench `channel` |
+| supply current | <= 500 uA | 228 uA | | | core extracted, bench `channel` |
 | comparator offset sigma, 30 samples | <= 0.6 mV | 0.19 mV | 0.14 mV | 0.32 mV | schematic, bench `comp` |
 | detector delay at the fine crossing (project rows) | <= 12 ns tt, <= 20 ns | 14.3 ns, missed | 15.6 ns | 13.8 ns | core extracted, bench `zcd` |
 | core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.43 % | core extracted, `signoff/core.toml`, bench `core` |
 | core DRC (Magic, KLayout) and LVS | clean | clean | | | layout, `signoff/core.toml` |
-| model agreement, calibrated full scale | <= 1 mV | 0.15 mV | 0.11 mV | 0.25 mV | model against the transistors (core extracted) at the model's code, bench `model` |
-| INL, 1001 points (printed only) | | 0.78 mV | 0.33 mV | 0.32 mV | model, `make model-records` |
-| SNDR, full-scale sine, 4096 conversions (printed only) | | 52.9 dB | 58.5 dB | 56.6 dB | model with noise, `make model-records` |
-| worst offset after a noisy calibration, 1000 seeds (printed only) | | -1.01 mV | -0.43 mV | 1.20 mV | model with noise, `make datasheet` |
+| model agreement, calibrated full scale | <= 1 mV | 0.050 mV | 0.040 mV | 0.12 mV | model against the transistors (core extracted) at the model's code, bench `model` |
+| INL, 1001 points (printed only) | | 0.24 mV | 0.20 mV | 0.18 mV | model, `make model-records` |
+| SNDR, full-scale sine, 4096 conversions (printed only) | | 54.9 dB | 59.5 dB | 57.0 dB | model with noise, `make model-records` |
+| worst offset after a noisy calibration, 1000 seeds (printed only) | | -1.26 mV | 0.02 mV | 1.12 mV | model with noise, `make model-records` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
-| worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.04 mV | 0.37 mV | 1.27 mV | model with each corner's parameters, bench `model` |
-| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.02 mV | 0.43 mV | 1.20 mV | model with each corner's parameters, bench `model` |
+| worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.18 mV | 0.05 mV | 1.22 mV | model with each corner's parameters, bench `model` |
+| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.26 mV | 0.02 mV | 1.12 mV | model with each corner's parameters, bench `model` |
 | sampling-switch device voltage margin (project row) | >= 0 V | -0.12 V, missed | -0.13 V, missed | -0.04 V, missed | schematic, bench `ssw` |
 | flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.59 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
-| INL at 2 MS/s (stretch) | <= 1.5 mV | 856 mV, missed | | | core extracted, bench `sweep_2ms` |
-| offset at 2 MS/s (stretch) | <= 2 mV | no value | | | core extracted, bench `channel_2ms` |
+| INL at 2 MS/s (stretch) | <= 1.5 mV | 0.24 mV | | | core extracted, bench `sweep_2ms` |
+| offset at 2 MS/s (stretch) | <= 2 mV | 0.73 mV | | | core extracted, bench `channel_2ms` |
 
 The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
 phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
-`signoff/pending` lists every row that is not met, with its figure, and the parts not built yet.
-The long records on the model (`make model-records`: a 1001-point sweep, a 4096-point spectrum and
-1000 seeded calibrations at each corner) are in `doc/model_records.txt`, and the 17-point
-transistor sweep of every corner point by point in `doc/sweep_corners.txt`. Both were generated
-from the model and sweep runs of the same CI run. The crossed corners (`make crossed`,
-`doc/crossed_corners.txt`) and the split of the calibrated offset into its terms (`make
-offset-split`, `doc/offset_split.txt`) come from earlier designs and have not been rerun since the
-bias reference changed. Every configuration runs gear at reltol = 5e-5 with device bypass, which
-holds the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every
-corner, also with the channel and sweep decks' solver and step (`make settings-check`,
+`signoff/pending` lists every row that is not met, with its figure. The long records on the model
+(`make model-records`: a 1001-point sweep, a 4096-point spectrum and 1000 seeded calibrations at
+each corner) are in `doc/model_records.txt`, and the 17-point transistor sweep of every corner
+point by point in `doc/sweep_corners.txt`. Both were generated from the model and sweep runs of
+the same run. The crossed corners (`make crossed`, `doc/crossed_corners.txt`) were rerun on commit
+1f8b9d6. The split of the calibrated offset into its terms (`make offset-split`,
+`doc/offset_split.txt`) comes from an earlier design and has not been rerun since the bias
+reference changed. Every configuration runs gear at reltol = 5e-5 with device bypass, which holds
+the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every corner,
+also with the channel and sweep decks' solver and step (`make settings-check`,
 `doc/settings_check.txt`).
 
 ![Sweep at tt](doc/sweep_tt.png)
 
-The plot is the tt sweep (core extracted) of the same CI run, drawn by `python3 -m measure.plot`.
+The plot is the tt sweep (core extracted) of the same run, drawn by `python3 -m measure.plot`.
 
 ## Sign-off
 
@@ -142,26 +143,27 @@ installs; every command below that runs Python calls it first.
 
 | command | what it does |
 |---|---|
-| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF) beside the 17-point sweep, the figures, and `build/sweep_tt.png`; 8.5 minutes |
+| `make channel` | the main job: the whole channel at tt from reset (calibration, then -200, 0 and +200 fF) beside the 17-point sweep, the figures, and `build/sweep_tt.png`; 8.5 minutes with the kit-cell clocking blocks |
 | `make test` | the measurement code's and tools' tests; 6 seconds |
 | `make layout` | the core's GDS in `build/layout/core.gds` |
 | `make bench BENCH=zcd CORNER=slow` | one bench at one corner |
-| `make signoff` | the whole sign-off run of both configurations, as CI does it; about an hour on 8 cores |
+| `make signoff` | the whole sign-off run of both configurations, as CI does it; about 30 minutes on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
 | `make model` | the model bench at every corner: block runs, the model's calibration and the transistors at its code; about 5 minutes on 3 cores |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN`, named by `RUN_NAME`) and the model on its parameters; 10 seconds |
 | `make model-records` | long records on the model (1001-point sweep, 4096-point spectrum, 1000 seeded calibrations) at each corner's parameters, into `doc/model_records.txt` |
+| `make profile` | reruns the tt channel deck of the last sign-off run alone on one thread and counts the time points after each clocking edge; 5 minutes |
 | `make sweeps` | the 17-point transistor sweep at every corner, into `doc/sweep_corners.txt`; about 6 minutes on 3 cores |
 | `make settings-check` | the core deck at other simulator settings against a much tighter run, into `doc/settings_check.txt`; about 30 minutes on 8 cores |
 | `make tables` | the gm/ID and cell delay tables in `tables/` |
 
 The times of `make channel` and `make test` are from a fresh clone of commit 282faa0 with an empty
-HOME on an idle 8-core machine (the channel run took 8.5 minutes and the sweep 6.1 beside it). The
-clean-clone CI run of commit 2c93fcd took 62 minutes and 404 core-minutes of user time on 8 cores:
-2 minutes for `signoff/core.toml`, 48 for the rows of `signoff/gonda.toml` and 11 for its planted
-faults. There the tt channel run took 10.9 minutes beside seven other simulations, and every run's
-time is in the design log.
+HOME on an idle 8-core machine (the channel run took 8.5 minutes and the sweep 6.1 beside it),
+before the clocking blocks were rebuilt. The work-tree sign-off run of commit 73d1cf1 took 28
+minutes and 181 core-minutes of user time on 8 cores, with `make crossed` beside it for its first
+17 minutes. There the tt channel run took 5.3 minutes beside seven other simulations and 4.4
+minutes alone on one thread (`make profile`), and every run's time is in the design log.
 
 The design notes are in `doc/`: the review of the plan (`doc/design_review.rst`) and the design
 log (`doc/design_log.rst`).

@@ -52,7 +52,7 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 | TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
 | CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
 | COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
-| VOTE | output | VDD logic | clock of `gonda_cal`, 33 to 57 ns after CLK rises and 11 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
+| VOTE | output | VDD logic | clock of `gonda_cal`, 34 to 55 ns after CLK rises and 12 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
 
 `gonda_cal` (`rtl/gonda_cal.sv`):
 
@@ -83,9 +83,9 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit 4651495, which ran `signoff run` on `signoff/gonda.toml` and
+Every figure below comes from the work-tree sign-off run of commit 73d1cf1 (signoff run of signoff/core.toml and signoff/gonda.toml on 8 cores), which ran `signoff run` on `signoff/gonda.toml` and
 `signoff/core.toml`, and from the real-number model driven by the parameters that the model
-bench printed in the same run. Every source file that the run read is unchanged since.
+bench printed in the same run. These source files have changed since that run, so its figures may not hold for them: `cells/rampctl.spice`, `tests/faults/short_blanking.patch`.
 
 The source column says where a figure comes from and names its bench:
 - extracted: the deck simulates the drawn core's Magic extraction (capacitance only), with the
@@ -103,26 +103,26 @@ there.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| full-scale error of the whole channel, typical (mV) | <= 10 | 3.28 |  |  | extracted (channel) | met |
-| full-scale error of the whole channel (mV) | <= 10 | 3.28 | 1.12 | 2.86 | extracted (channel) | met |
+| full-scale error of the whole channel, typical (mV) | <= 10 | 2.12 |  |  | extracted (channel) | met |
+| full-scale error of the whole channel (mV) | <= 10 | 2.12 | 0.687 | 1.08 | extracted (channel) | met |
 | offset after calibration, 20 mismatch samples at slow, worst (mV) | <= 3 |  | 1.20 (worst of 20) |  | extracted (channel) | met |
-| offset after calibration at 2 MS/s (mV) | <= 2 |  |  |  | extracted (channel_2ms) | no value, stretch |
-| gain error against the capacitor ratio, 17 points (%) | <= 1.5 | 0.274 | 0.0401 | 0.452 | extracted (sweep) | met |
-| INL, 17 points (mV) | <= 1.5 | 0.656 | 0.505 | 0.603 | extracted (sweep) | met |
-| INL at 2 MS/s (mV) | <= 1.5 | 856 |  |  | extracted (sweep_2ms) | missed, stretch |
-| model against transistors, calibrated full scale (mV) | <= 1 | 0.149 | 0.105 | 0.245 | model against extracted (model) | met |
-| offset after calibration (mV) | <= 2 | 1.18 | 0.512 | 0.611 | extracted (channel) | met |
-| offset before calibration, reset code, calibration mode (mV) | printed | 22.2 | 21.4 | 24.8 | extracted (channel) | printed |
+| offset after calibration at 2 MS/s (mV) | <= 2 | 0.727 |  |  | extracted (channel_2ms) | met, stretch |
+| gain error against the capacitor ratio, 17 points (%) | <= 1.5 | 0.152 | 0.0972 | 0.170 | extracted (sweep) | met |
+| INL, 17 points (mV) | <= 1.5 | 0.260 | 0.228 | 0.468 | extracted (sweep) | met |
+| INL at 2 MS/s (mV) | <= 1.5 | 0.242 |  |  | extracted (sweep_2ms) | met, stretch |
+| model against transistors, calibrated full scale (mV) | <= 1 | 0.0502 | 0.0395 | 0.118 | model against extracted (model) | met |
+| offset after calibration (mV) | <= 2 | 1.25 | 0.0568 | 0.630 | extracted (channel) | met |
+| offset before calibration, reset code, calibration mode (mV) | printed | 24.3 | 23.2 | 26.5 | extracted (channel) | printed |
 | calibration time from reset release (clocks) | <= 40 | 16 | 16 | 16 | extracted (channel) | met |
 | output noise (estimate from .noise) (uV rms) | <= 700 | 491 | 238 | 436 | extracted (noise) | met |
-| supply current, 1.8 V, 27 C (uA) | <= 500 | 227 |  |  | extracted (channel) | met |
+| supply current, 1.8 V, 27 C (uA) | <= 500 | 228 |  |  | extracted (channel) | met |
 | comparator offset sigma, 30 samples (mV) | <= 0.6 | 0.189 (sigma of 30) |  |  | schematic (comp) | met |
 | failures of the logic's self-checking bench (failures) | <= 0 | 0 |  |  | model (logic) | met |
 | unknown outputs after reset (Icarus) (outputs) | <= 0 | 0 |  |  | model (logic) | met |
 | routing and DRC violations of the logic's flow (violations) | <= 0 | 0 |  |  | extracted (flow) | met |
 | worst slack at the slow corner, 5 % derate (ns) | >= 0 | 0.588 |  |  | extracted (flow) | met |
 | worst slack at the fast corner, 5 % derate (ns) | >= 0 | 0.120 |  |  | extracted (flow) | met |
-| gain error of the drawn core, three conversions (%) | <= 1.5 | 0.346 | 0.150 | 0.427 | extracted (core) | met |
+| gain error of the drawn core, three conversions (%) | <= 1.5 | 0.125 | 0.117 | 0.104 | extracted (core) | met |
 
 ### Block budgets and project rows
 
@@ -139,27 +139,27 @@ there.
 | largest forward bias on a sampling-switch bulk junction, below where it conducts (V) | <= 0.3 | 0.184 | 0.146 | 0.178 | schematic (ssw) | met |
 | held error of the sampling switch against a line, VO = 0.33 to 1.27 V at the fine slope (mV) | <= 0.5 | 0.273 | 0.0165 | 0.0577 | schematic (ssw) | met |
 | comparator noise referred to VH, an estimate from .noise (uV rms) | <= 300 | 182 | 193 | 206 | schematic (comp_noise) | met |
-| gap between PH1 and PH2 (ns) | >= 5 | 9.71 | 15.6 | 7.38 | schematic (timing) | met |
-| STROBE after PH1 rises (ns) | >= 20 | 28.6 | 38.2 | 22.7 | schematic (timing) | met |
-| STROBE after PH1 rises (ns) | <= 40 | 28.6 | 38.2 | 22.7 | schematic (timing) | met |
-| preset pulse (ns) | <= 30 | 13.2 | 18.1 | 10.4 | schematic (timing) | met |
-| blanking time from the start of E1 (ns) | >= 35 |  | 40.6 |  | schematic (timing) | met |
-| DET fall to S open (ns) | <= 3 | 0.561 | 0.978 | 0.406 | schematic (timing) | met |
-| highest level of S between the fall of PH2 and its next rise (mV) | <= 100 | 0.0369 | 0.0211 | 0.0552 | schematic (timing) | met |
-| E1 ends this long after the real coarse DET rise (ns) | <= 3 | 0.500 | 0.848 | 0.353 | schematic (timing) | met |
-| end of the blanking time before the end of E1, earliest conversion (+200 fF) (ns) | >= 5 | 18.7 | 24.7 | 14.9 | extracted (channel) | met |
-| alternating -200 and +200 fF conversions against the sweep's fitted line (mV) | <= 1.5 | 0.661 | 0.392 | 0.627 | extracted (sweep) | met |
+| gap between PH1 and PH2 (ns) | >= 5 | 10.7 | 15.3 | 8.47 | schematic (timing) | met |
+| STROBE after PH1 rises (ns) | >= 20 | 26.1 | 35.7 | 22.7 | schematic (timing) | met |
+| STROBE after PH1 rises (ns) | <= 40 | 26.1 | 35.7 | 22.7 | schematic (timing) | met |
+| preset pulse (ns) | <= 30 | 12.1 | 12.5 | 11.3 | schematic (timing) | met |
+| blanking time from the start of E1 (ns) | >= 35 |  | 44.8 |  | schematic (timing) | met |
+| DET fall to S open (ns) | <= 3 | 0.574 | 0.868 | 0.374 | schematic (timing) | met |
+| highest level of S between the fall of PH2 and its next rise (mV) | <= 100 | 8.77 | 7.22 | 7.70 | schematic (timing) | met |
+| E1 ends this long after the real coarse DET rise (ns) | <= 3 | 0.687 | 1.15 | 0.450 | schematic (timing) | met |
+| end of the blanking time before the end of E1, earliest conversion (+200 fF) (ns) | >= 5 | 11.3 | 10.3 | 6.74 | extracted (channel) | met |
+| alternating -200 and +200 fF conversions against the sweep's fitted line (mV) | <= 1.5 | 0.281 | 0.137 | 0.557 | extracted (sweep) | met |
 | sigma of the calibration comparator's offset at the other two corners (mV) | <= 0.6 |  | 0.144 (sigma of 30) | 0.316 (sigma of 30) | schematic (comp) | met |
 | a DET rise inside the blanking time does not end E1 (flag) | >= 1 | 1 | 1 | 1 | schematic (timing) | met |
-| PH2 time left after S opens, worst conversion (ns) | >= 100 | 239 | 208 | 257 | extracted (channel) | met |
-| coarse ramp, worst conversion (ns) | <= 190 | 132 | 146 | 121 | extracted (channel) | met |
-| fine ramp, worst conversion (ns) | <= 150 | 108 | 114 | 109 | extracted (channel) | met |
+| PH2 time left after S opens, worst conversion (ns) | >= 100 | 238 | 221 | 253 | extracted (channel) | met |
+| coarse ramp, worst conversion (ns) | <= 190 | 134 | 140 | 124 | extracted (channel) | met |
+| fine ramp, worst conversion (ns) | <= 150 | 104 | 110 | 107 | extracted (channel) | met |
 | clock cycles from reset release to DONE, one vote a clock (clocks) | <= 18 | 16 | 16 | 16 | extracted (channel) | met |
-| last change of a trim line or CALM before the fall of PH1, over the search (ns) | >= 120 | 447 | 426 | 458 | extracted (channel) | met |
-| first conversion after DONE at 0 fF against a later one at 0 fF (mV) | <= 0.1 | 0.0262 | 0.0266 | 0.0853 | extracted (channel) | met |
-| worst calibrated residual over 200 seeds on the model, with each corner's vote noise (mV) | <= 1.4 | 1.04 | 0.375 | 1.27 | model (model) | met |
-| worst offset after calibration over 200 seeds on the model, noisy votes, every term of the model (mV) | <= 2 | 1.02 | 0.429 | 1.20 | model (model) | met |
-| longest of 200 seeded calibrations on the model with noisy votes (clocks) | <= 40 | 17 | 17 | 17 | model (model) | met |
+| last change of a trim line or CALM before the fall of PH1, over the search (ns) | >= 120 | 448 | 429 | 456 | extracted (channel) | met |
+| first conversion after DONE at 0 fF against a later one at 0 fF (mV) | <= 0.1 | 0.0384 | 0.0495 | 0.0333 | extracted (channel) | met |
+| worst calibrated residual over 200 seeds on the model, with each corner's vote noise (mV) | <= 1.4 | 1.18 | 0.0454 | 1.22 | model (model) | met |
+| worst offset after calibration over 200 seeds on the model, noisy votes, every term of the model (mV) | <= 2 | 1.26 | 0.0189 | 1.12 | model (model) | met |
+| longest of 200 seeded calibrations on the model with noisy votes (clocks) | <= 40 | 18 | 16 | 17 | model (model) | met |
 
 ### Long records on the model
 
@@ -169,18 +169,18 @@ noisy calibrations use seeds 1 to 1000, each judged on the noiseless output at i
 
 | figure (model) | tt | slow | fast |
 |---|---|---|---|
-| gain error against the capacitor ratio, 1001 points (%) | 0.234 | 0.0721 | 0.340 |
-| INL, 1001 points (mV) | 0.775 | 0.325 | 0.319 |
-| SNDR, full-scale sine, 4096 conversions (dB) | 52.9 | 58.5 | 56.6 |
-| SFDR (dB) | 56.8 | 63.2 | 65.5 |
-| noise and distortion (uV rms) | 646 | 300 | 474 |
-| offset after calibration, noise off (mV) | -1.01 | -0.429 | -0.585 |
+| gain error against the capacitor ratio, 1001 points (%) | 0.113 | 0.0979 | 0.112 |
+| INL, 1001 points (mV) | 0.235 | 0.199 | 0.181 |
+| SNDR, full-scale sine, 4096 conversions (dB) | 54.9 | 59.5 | 57.0 |
+| SFDR (dB) | 67.0 | 67.4 | 70.5 |
+| noise and distortion (uV rms) | 513 | 267 | 453 |
+| offset after calibration, noise off (mV) | 0.733 | 0.0190 | -0.671 |
 | calibration clocks, noise off | 16 | 16 | 16 |
-| offset after a noisy calibration, mean of 1000 seeds (mV) | -0.146 | -0.429 | -0.362 |
-| the same, sigma (mV) | 0.988 | 0 | 0.591 |
-| the same, worst (mV) | -1.01 | -0.429 | 1.20 |
+| offset after a noisy calibration, mean of 1000 seeds (mV) | 0.129 | 0.0190 | -0.383 |
+| the same, sigma (mV) | 0.916 | 0 | 0.658 |
+| the same, worst (mV) | -1.26 | 0.0190 | 1.12 |
 | the same, calibrations over 2 mV | 0 | 0 | 0 |
-| the same, longest calibration (clocks) | 17 | 17 | 18 |
+| the same, longest calibration (clocks) | 18 | 17 | 18 |
 
 ## Curves
 
@@ -208,8 +208,5 @@ The rows that are not met and the parts not built yet, as `signoff/pending` list
 
 - `gonda:spec:zcd_delay_tt`: read on the drawn core with the product's bias, the detector takes 14.3 ns at tt for the fine crossing against 12 ns (15.6 ns at slow against 20); the schematic detector took 10.6 ns on its own bench, and the extracted wiring of its stage outputs adds the rest (design log)
 - `gonda:spec:ssw_stress`: a 1.8 V device of the sampling switch exceeds the corner's supply by 0.13 V at slow, 0.12 V at tt and 0.04 V at fast (schematic ssw bench), for a few hundred ps at the S edges; five circuit changes are recorded in the design log
-- `channel_time`: the tt channel run (22.05 us, core extracted) took 10.9 min of wall time in the clean-clone CI run of 2c93fcd beside seven other simulations, and 266,824 Newton iterations, against 5 minutes on one thread (about 100,000 iterations); the profile before and after one vote a clock is in the design log
-- `ci_time`: the clean-clone .ci/run of 2c93fcd took 61.7 min of wall time and 404 core-minutes on 8 cores (48.3 min for the rows of signoff/gonda.toml, 11.1 min for its faults), against 30 (at most 40) minutes and 200 core-minutes; its 23 channel runs took 10.1 to 14.4 min each, 284 of about 409 run-minutes; every run's time is in the design log
-- `crossed_blanking`: at ss with low R and C the blanking RC gives 24.4 ns against the 35 ns of the blanking row (make crossed)
-- `crossed_ssw_inl`: at ss, 1.98 V and -20 C the sampling switch's held error bends by 0.53 mV against the 0.5 mV of the ssw_inl row (make crossed)
-- `stretch_2ms`: at 2 MS/s the fixed blanking time hides the lowest crossings: inl_2ms read 857 mV at tt and offset_2ms gave no value (sweep_2ms, channel_2ms); see the design log
+- `crossed_blanking`: the MIM blanking follows the coarse ramp, so it falls under the 35 ns of the slow corner's blanking row at six of the nine corners (26.3 ns at ff, 1.6 V, 85 C, low R and C; timing bench, make crossed); every corner's core bench converts correctly and the false DET rise of the timing bench is ignored, but the preset's own false crossing has not been timed at those corners (design log)
+- `crossed_ssw_inl`: at ss, 1.98 V and -20 C the sampling switch's held error bends by 0.54 mV against the 0.5 mV of the ssw_inl row (make crossed)

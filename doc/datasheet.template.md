@@ -51,7 +51,7 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 | TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
 | CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
 | COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
-| VOTE | output | VDD logic | clock of `gonda_cal`, 33 to 57 ns after CLK rises and 11 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
+| VOTE | output | VDD logic | clock of `gonda_cal`, 34 to 55 ns after CLK rises and 12 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
 
 `gonda_cal` (`rtl/gonda_cal.sv`):
 
