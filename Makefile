@@ -70,7 +70,7 @@ datasheet: deps rtl
 
 # CHANNEL PROFILE
 # Reruns the tt channel deck of a sign-off run alone on one thread and counts the time points that
-# follow each clocking edge. Run outside CI (about 10 minutes).
+# follow each clocking edge. Run outside CI (about 5 minutes).
 PROFILE_RUN ?= $(RUN)/gonda/spec/channel/tt
 profile: deps
 	$(PYTHON) tools/profile_points.py $(PROFILE_RUN)

@@ -292,10 +292,13 @@ def transistor_sweep(spec_folder, corner):
 
 # PLOTS
 def finish(figure, axes, path):
+    import matplotlib.pyplot as plt
+
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
+    plt.close(figure)
     return path
 
 
@@ -340,10 +343,10 @@ def plots(spec_folder, model, out_folder):
     files["calibration"] = finish(figure, (trace_axis,), out_folder / "datasheet_calibration.png")
 
     figure, spectrum_axis = plt.subplots(figsize=(5.5, 3.2))
-    bins = model_records.power_bins(model["tt"]["sine_points"][:, 1])
+    sine = model["tt"]["sine_points"][:, 1]
+    bins = model_records.power_bins(sine)
     full_scale = model["tt"]["full_scale_v"] ** 2 / 2
-    count = 2 * (len(bins) - 1)
-    spectrum_axis.plot(np.arange(1, len(bins)) / count, 10 * np.log10(bins[1:] / full_scale), linewidth=0.5)
+    spectrum_axis.plot(np.arange(1, len(bins)) / len(sine), 10 * np.log10(bins[1:] / full_scale), linewidth=0.5)
     tone = model["tt"]["tone"]
     spectrum_axis.set_xlabel("frequency / conversion rate")
     spectrum_axis.set_ylabel("dBFS")
