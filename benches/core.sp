@@ -60,7 +60,9 @@ csn exn x 1p
 csn_load exn 0 1p
 bsn sn 0 v=(1-v(dc)*1e-3)*v(exn)
 csn_move sn x 1p
-vdc dc 0 pwl(0 0 1.05u 0 1.15u -200 2.05u -200 2.15u 0 3.05u 0 3.15u 200)
+* +200 fF follows -200 fF: VH at 1.2 V would share onto VO if S closed before the preset, and the
+* earliest crossing comes right after the blanking.
+vdc dc 0 pwl(0 0 1.05u 0 1.15u -200 2.05u -200 2.15u 200 3.05u 200 3.15u 0)
 cvh vh 0 0.1p
 
 * FEEDBACK CAPACITOR REPLICA
@@ -72,15 +74,29 @@ xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim
 
 .control
 set num_threads=1
-save v(vh) v(vcm) v(vexh) v(vexl) i(vcf)
+save v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(vdd) v(x) v(xafe.p) v(xafe.e1) v(xafe.det) v(xafe.xramp.blank_done_b)
 tran 1n 4u
 
 meas tran vh_01 find v(vh) at=1.995u
 let dc_ff_01 = -200
 meas tran vh_02 find v(vh) at=2.995u
-let dc_ff_02 = 0
+let dc_ff_02 = 200
 meas tran vh_03 find v(vh) at=3.995u
-let dc_ff_03 = 200
+let dc_ff_03 = 0
+
+* BLANKING AT +200 FF
+meas tran vdd_v find v(vdd) at=0.9u
+let half = vdd_v/2
+meas tran p_on when v(xafe.p)=half rise=1 from=2.5u
+meas tran e1_on when v(xafe.e1)=half rise=1 from=2.5u
+meas tran e1_off when v(xafe.e1)=half fall=1 from=2.5u
+meas tran blank_end when v(xafe.xramp.blank_done_b)=half fall=1 from=2.5u
+meas tran det_blanked_v max v(xafe.det) from=p_on to=blank_end
+meas tran x_kick_v max v(x) from=p_on to=blank_end
+let blank_ns = (blank_end - e1_on)*1e9
+let blank_margin_ns = (e1_off - blank_end)*1e9
+let x_kick_mv = (x_kick_v - 0.8)*1e3
+print blank_ns blank_margin_ns det_blanked_v x_kick_mv
 
 meas tran cf_current avg i(vcf) from=0.2u to=0.8u
 let cf_f = abs(cf_current)/1e6
