@@ -81,7 +81,7 @@ xafe vdd 0 ibias vcm vtrh vtrl vexh vexl exp exn x vh clk trim6 trim5 trim4 trim
 set num_threads=1
 save v(vdd) v(vh) v(vcm) v(vexh) v(vexl) i(vcf) v(done) v(calm) v(xafe.e1) v(xafe.e2) v(xafe.s)
 + v(xafe.ph1) v(xafe.ph2) v(xafe.xramp.blank_done_b) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2)
-+ v(trim1) v(trim0) vsup#branch
++ v(trim1) v(trim0) vsup#branch vvcm#branch vvtrh#branch vvtrl#branch vvexh#branch vvexl#branch
 * The deck holds a calibration of up to 18 clocks (DONE by 18.3 us), then three normal
 * conversions at 0 fF and the fixed ones at 19, 20 and 21 us.
 tran 10n 22.05u
@@ -193,6 +193,19 @@ let blank_margin_ns_3 = (e1_off_3 - blank_3)*1e9
 
 * supply
 meas tran idd_avg_a avg vsup#branch from=19u to=22u
+
+* reference inputs, drawn from each bench source
+meas tran vcm_avg_a avg vvcm#branch from=19u to=22u
+meas tran vtrh_avg_a avg vvtrh#branch from=19u to=22u
+meas tran vtrl_avg_a avg vvtrl#branch from=19u to=22u
+meas tran vexh_avg_a avg vvexh#branch from=19u to=22u
+meas tran vexl_avg_a avg vvexl#branch from=19u to=22u
+let ref_vcm_ua = -vcm_avg_a*1e6
+let ref_vtrh_ua = -vtrh_avg_a*1e6
+let ref_vtrl_ua = -vtrl_avg_a*1e6
+let ref_vexh_ua = -vexh_avg_a*1e6
+let ref_vexl_ua = -vexl_avg_a*1e6
+print ref_vcm_ua ref_vtrh_ua ref_vtrl_ua ref_vexh_ua ref_vexl_ua
 
 * feedback capacitor and excitation as simulated
 meas tran cf_current avg i(vcf) from=0.2u to=0.8u
