@@ -1023,3 +1023,85 @@ planted faults 9.1 min. The fewer-finger core measured above would take about 7 
 
 INL on transistors fell from 0.66, 0.50 and 0.60 mV to 0.26, 0.23 and 0.47 mV at tt, slow and fast
 in the same run. We have not found which change of the ramp controller did it.
+
+Blanking at the crossed corners
+-------------------------------
+
+The blanking row asks for 35 ns at slow, where the preset's false crossing used to come latest. We
+ran the MIM timer against it at every crossed corner, and the core bench now converts +200 fF right
+after -200 fF, the case in which a late preset would share VH onto VO. It prints the blanking, its
+margin to the end of E1, the highest DET level from the preset's start to the end of the blanking,
+and how far X rises above VCM in that window (``make crossed``, core extracted, code 64):
+
+- DET stays below 1 mV inside the preset and the blanking at all nine corners, and X rises at most
+  11.9 mV above VCM there (ss, 1.6 V, -20 C, low R and C). Nothing is left for the blanking to hide
+  in these runs. It stays as the guard against a DET left high from PH1 and a late preset.
+- The blanking runs from 26.5 ns (ff, 1.6 V, 85 C) to 41.2 ns (slow), and its margin to the
+  earliest crossing from 7.1 ns (ss, 1.6 V, -20 C, low R and C) to 26.2 ns. The new row
+  ``crossed_blanking_margin`` holds the margin to 5 ns at the six crossed corners.
+- At ss, 1.6 V, -20 C with low R and C the +200 fF crossing comes 39.3 ns after E1 starts. A
+  blanking of 35 ns there leaves 4.3 ns, under the 5 ns of the margin row, so the two cannot hold
+  together at that corner. At the calibrated code the crossing comes about 3 ns later, which leaves
+  a window under 2 ns wide, against a mismatch spread of about 1.3 ns (sigma) and a blanking that
+  must also reach 35 ns at ff with a 1.6 V supply.
+
+Three timers have been tried. The fixed RC gave 24.4 ns at ss with low R and C. The gate-oxide
+timer gave 36.9 to 45.4 ns and hid that corner's crossing (core bench gain error 141 %). The MIM
+timer gives 26.3 to 41.0 ns on the timing bench with at least 7.1 ns of margin. ``crossed_blanking``
+stays on the pending list as out of reach, with 26.3 ns as its best figure.
+
+What bends the transfer with the core extracted
+-----------------------------------------------
+
+INL on the schematic core was 0.08 mV and rose with the core extracted. We took the core bench's
+deck at tt (three conversions at code 64, +200 fF after -200 fF, other blocks schematic) and removed
+groups of the extracted wiring capacitors from a copy of its netlist. The figure is the 3-point INL,
+two thirds of the 0 fF point's distance from the line through the two full-scale points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core netlist at tt
+     - bow at 0 fF
+     - 3-point INL
+   * - schematic
+     - +0.090 mV
+     - 0.060 mV
+   * - extracted
+     - +0.252 mV
+     - 0.168 mV
+   * - extracted, no wiring capacitors
+     - +0.102 mV
+     - 0.068 mV
+   * - extracted, none on X, VO or VH (each alone)
+     - +0.27 to +0.33 mV
+     - 0.18 to 0.22 mV
+   * - extracted, none on S, SB, E1, E1B, E2, E2B, P or DET
+     - -0.013 mV
+     - 0.009 mV
+   * - extracted, none on S
+     - -0.003 mV
+     - 0.002 mV
+   * - extracted, no S to control (2.85 fF)
+     - +0.070 mV
+     - 0.047 mV
+
+So the extracted devices themselves move it little, and one wiring capacitor does most of it at tt:
+2.85 fF from S to the switch's control node, where the met2 tracks of the two nets run side by side
+from the switch_control row to the channel. S falls at the fine crossing, and the kick on control
+reaches the bottom plate and VO through devices whose gate is S and whose source sits at VO, so they
+turn off at a level that depends on VO.
+
+We moved S's track to the other side of that row, which took the coupling to 0.28 fF. The 3-point
+INL fell to 0.043 mV at tt and from 0.153 to 0.112 mV at slow, but rose from 0.284 to 0.384 mV at
+fast. At fast the boosted gate node bends the transfer the other way (bow -0.58 mV extracted against
+-0.18 mV on the schematic). Without its wiring capacitors the bow is -0.05 mV; its 5.9 fF to VSS
+alone is worth +0.32 mV of that and its 2.5 fF to VH and VO +0.21 mV. The parasitic on the gate
+lowers the boost and lets the switch's resistance follow VO. The S kick had been cancelling part of
+it, so moving S makes the worst corner worse. We kept the layout as it was. A fix must take both
+terms together, for example a shorter gate route with the boost capacitor resized, which also moves
+the switch's stress (pending row ``ssw_stress``).
+
+The ramp controller on transistors drives S from a different stage than the kit cells did, which
+changes the S edge and may be why INL fell from 0.66 to 0.26 mV at tt. The old controller was not
+rerun to check this.
