@@ -291,9 +291,10 @@ that covers it.
        NMOS threshold, so it scales with the ramps and halves at 2 MS/s.
      - Row ``blanking`` at slow and the timing bench at every corner (33.2, 41.0 and 26.4 ns),
        row ``blanking_margin`` (20.0, 14.1 and 18.0 ns), the core bench at the nine corners of
-       ``make crossed``, and the stretch rows ``inl_2ms`` and ``offset_2ms``, which printed 0.24
-       and 0.73 mV in the work-tree sign-off run of 73d1cf1 (design log, "Ramp controller on
-       transistors").
+       ``make crossed`` with row ``crossed_blanking_margin`` (at least 7.1 ns), and the stretch
+       rows ``inl_2ms`` and ``offset_2ms``, which printed 0.24 and 0.73 mV in the work-tree
+       sign-off run of 73d1cf1 (design log, "Ramp controller on transistors" and "Blanking at the
+       crossed corners").
    * - D6
      - Some figures say less than they seem to: the offset before calibration is read in
        calibration mode, the sweeps run at code 64, the supply current leaves out the reference
@@ -350,6 +351,9 @@ that covers it.
      - The timer's capacitor is a MIM like the output node's, and its threshold an NMOS Vt, both
        named in the cell, so the time follows the ramp over the cap corners and Vt rather than
        VDD. A gate-oxide capacitor hid the +200 fF crossing at ss with low R and C.
-     - Timing and core benches at the nine corners (design log): 26.3 to 41.0 ns, under the slow
-       corner's 35 ns at six of them (pending row ``crossed_blanking``), with every corner
-       converting correctly. Ten mismatch samples spread it by 1.3 ns (sigma, before the MIM).
+     - Timing and core benches at the nine corners (``make crossed``, design log "Blanking at the
+       crossed corners"): 26.3 to 41.0 ns, with at least 7.1 ns before the earliest crossing and
+       no DET rise inside any preset or blanking window. 35 ns and the 5 ns margin cannot hold
+       together at ss with low R and C, whose earliest crossing comes at 39.3 ns, so
+       ``crossed_blanking`` stays pending as out of reach after three timers. Ten mismatch samples
+       spread the blanking by 1.3 ns (sigma, before the MIM).
