@@ -1050,6 +1050,11 @@ timer gave 36.9 to 45.4 ns and hid that corner's crossing (core bench gain error
 timer gives 26.3 to 41.0 ns on the timing bench with at least 7.1 ns of margin. ``crossed_blanking``
 stays on the pending list as out of reach, with 26.3 ns as its best figure.
 
+Mismatch moves the MIM timer more than it moved the gate-oxide one. Ten samples of the timing bench
+(schematic, a study configuration with a row of ten samples, not kept) gave 26.5 ns mean and 1.0 ns
+sigma at fast (24.9 to 27.7 ns), and 41.1 ns mean and 2.1 ns sigma at slow (37.5 to 43.6 ns). Every
+slow sample kept the 35 ns of the blanking row. No row samples the blanking.
+
 What bends the transfer with the core extracted
 -----------------------------------------------
 
