@@ -46,6 +46,7 @@ LABELS = {
     "flow_slack_slow": "worst slack at the slow corner, 5 % derate",
     "flow_slack_fast": "worst slack at the fast corner, 5 % derate",
     "core_gain_error": "gain error of the drawn core, three conversions",
+    "core_offset_code64": "offset before calibration, reset code, normal mode",
 }
 
 
