@@ -1023,3 +1023,131 @@ planted faults 9.1 min. The fewer-finger core measured above would take about 7 
 
 INL on transistors fell from 0.66, 0.50 and 0.60 mV to 0.26, 0.23 and 0.47 mV at tt, slow and fast
 in the same run. We have not found which change of the ramp controller did it.
+
+Noisy calibrations across the trim range
+----------------------------------------
+
+The 200 seeded calibrations of the model bench all start from the corner's own offset, so the null
+sits at one phase against the trim step. The bench now also places an offset at X, referred to VO
+(the model's ``det_offset``), present in both calibration and normal mode. There are 254
+positions, two for every nulling code from 0 to 126, each with its phase between the code and the
+next taken from the golden-ratio sequence. A noiseless search at each position must end at its
+nulling code, and 67 seeded noisy searches follow (17,018 calibrations a corner). Each is judged
+like the 200, on the model's noiseless normal-mode output at the final code less VCM, and the worst
+is held to 2 mV by the ``noisy_offset_range`` row. The calibrations run back to back, with the
+reset pulse between two VOTE pulses. That adds 26 to 27 s of vvp CPU time a corner to the 0.35 s
+that the rest of the model takes. The signoff sim of the model bench took 5.4 to 5.5 min of CPU time a
+corner with two corners running side by side.
+
+Results of ``signoff sim signoff/gonda.toml model`` at each corner on this commit (model figures,
+with parameters from block runs on the extracted core and schematic blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Placed offsets
+     - Worst offset
+     - Over 1 mV
+     - Over 2 mV
+     - Not done
+     - Longest
+   * - tt
+     - -103.5 to 149.8 mV
+     - 2.15 mV
+     - 14.43 %
+     - 0.018 %
+     - 0
+     - 18 clocks
+   * - slow
+     - -118.8 to 162.9 mV
+     - 1.89 mV
+     - 13.45 %
+     - 0 %
+     - 0
+     - 17 clocks
+   * - fast
+     - -87.4 to 138.4 mV
+     - 1.96 mV
+     - 9.82 %
+     - 0 %
+     - 0
+     - 18 clocks
+
+The row is missed at tt and stands in the pending list. Without noise the worst is 1.06, 1.12 and
+0.99 mV, which is half a step plus the comparator's trip point and the mode difference, so most of
+the calibrations over 1 mV are quantisation.
+
+Three calibrations at tt end over 2 mV (positions 42, 136 and 212). The worst puts the null 0.457
+of a step above code 21 and ends at code 22, after the majority of three on bit 1's trial (code 22)
+went the wrong way. That trial sits 1.08 mV (2.1 sigma of one vote) from the comparator's trip,
+and the wrong code adds these 1.08 mV to the half step that centres the result and to the trip
+point's -0.17 mV, all with one sign. The other two are wrong on bits 2 and 0, at phases 0.553 and
+0.523. At fast the worst is the same seed at the same position (1.96 mV), and at slow it is bit 0
+at phase 0.351 of code 73 (1.89 mV).
+
+To see the tail we ran the same 254 positions with 670 seeds each (170,180 calibrations) directly
+in vvp (``+mode=range +range_seeds=670``) with the parameters printed by the runs above, which
+reproduce the bench's worst offsets to within 1 uV:
+
+- At tt, 43 calibrations end over 2 mV (0.025 %) and the worst is 2.34 mV. Their phases lie
+  between 0.36 and 0.62, so the null is near the middle of a code and both neighbouring trials are
+  about 1 mV from the trip. A wrong majority there moves the result by a whole step. 34 of the 43
+  are one code high, where the trip point adds to the step.
+- The wrong bit follows how often each bit's trial is next to the null. Bit 0 is wrong in 54 % of
+  all off-code calibrations and in 30 of the 43 over 2 mV, bit 1 in 21 % and 7, and bits 2 to 5 in
+  the remaining 6. No bit stands out.
+- At fast, 8 calibrations end over 2 mV (0.0047 %), worst 2.16 mV. The 17,018 of the row expect
+  0.8 of them, so fast meets the row at these seeds with about even odds.
+
+Every vote sees the conversion's noise and the comparator's. The terms from the same runs, rms at
+VO or VH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reset (kT/C)
+     - Hold
+     - Detector
+     - Other
+     - Comparator
+     - A vote
+     - Detector's share of the variance
+   * - tt
+     - 156 uV
+     - 39 uV
+     - 449 uV
+     - 127 uV
+     - 182 uV
+     - 526 uV
+     - 73 %
+   * - slow
+     - 130 uV
+     - 34 uV
+     - 182 uV
+     - 90 uV
+     - 193 uV
+     - 311 uV
+     - 34 %
+   * - fast
+     - 188 uV
+     - 47 uV
+     - 377 uV
+     - 115 uV
+     - 206 uV
+     - 486 uV
+     - 60 %
+
+The detector dominates at tt and fast. We reran tt in vvp with only the detector's term changed:
+
+- halved (354 uV a vote), the 17,018 calibrations end at most 1.73 mV off, and 170,180 of them put
+  one calibration over 2 mV (0.0006 %, 2.05 mV);
+- removed (274 uV a vote), the 17,018 end at most 1.63 mV off.
+
+The fix is therefore a quieter detector, by at least half at tt, which is a circuit change that has
+not been made here, so the row stays pending.
+
+The range mode of the testbench first failed when started from time zero. The reset pulse needs a
+falling edge of rst_n, which starts low, so the logic was never reset and the first search ended at
+an unknown code. The range mode now raises rst_n before its first pulse.

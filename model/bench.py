@@ -14,6 +14,14 @@ NORMAL_CONVERSIONS = {2: -200.0, 3: 0.0, 4: 200.0}   # clock end in us: dC in fF
 ZERO_CONVERSION = 3
 CAL_CONVERSION = 5
 REFERENCE_CODE = 64
+RANGE_MIN_POSITIONS = 64
+RANGE_MIN_CALIBRATIONS = 17000      # catches a 0.018 % event with 95 % odds
+RANGE_FIGURES = ("range_positions", "range_calibrations", "range_placed_min_mv",
+                 "range_placed_max_mv", "range_noiseless_worst_offset_mv", "range_not_done",
+                 "range_max_cal_clocks", "range_worst_offset_mv", "range_over_1mv_pct",
+                 "range_over_2mv_pct", "range_off_code_pct", "range_worst_position",
+                 "range_worst_nulling_code", "range_worst_phase", "range_worst_placed_mv",
+                 "range_worst_code", "range_worst_wrong_bit", "range_worst_seed")
 
 
 class BenchError(RuntimeError):
@@ -248,7 +256,20 @@ def model_parameters(normal, cal, trim, noise, comp, comp_noise, vexc, temp_c):
     return params
 
 
-def run_model(params, folder):
+def check_range(model, positions=RANGE_MIN_POSITIONS, calibrations=RANGE_MIN_CALIBRATIONS):
+    """The calibrations over the trim range, refused when a figure is missing or too few ran."""
+    missing = [name for name in RANGE_FIGURES
+               if name not in model or not math.isfinite(model[name])]
+    if missing:
+        raise BenchError(f"the model bench printed no {', '.join(missing)}")
+    if model["range_positions"] < positions or model["range_calibrations"] < calibrations:
+        raise BenchError(f"{model['range_calibrations']:.0f} calibrations at "
+                         f"{model['range_positions']:.0f} positions over the trim range, "
+                         f"fewer than {calibrations} at {positions}")
+    return {name: model[name] for name in RANGE_FIGURES}
+
+
+def run_model(params, folder, options=()):
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-o", "model.vvp", str(ROOT / "model/model_tb.sv"),
          str(ROOT / "model/gonda_model.sv"), str(ROOT / "rtl/gonda_cal.sv")],
@@ -256,8 +277,8 @@ def run_model(params, folder):
     if build.returncode != 0:
         raise BenchError("icarus could not build the model bench:\n" + build.stdout + build.stderr)
     args = [f"+{name}={value:.9g}" for name, value in params.items()]
-    done = subprocess.run(["vvp", "-n", "model.vvp"] + args, cwd=folder, capture_output=True,
-                          text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", "model.vvp"] + args + list(options), cwd=folder,
+                          capture_output=True, text=True, timeout=600)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "bench_complete = 1" not in done.stdout:
         raise BenchError("the model bench did not finish (see model.log)")
@@ -305,6 +326,7 @@ def main():
 
     # MODEL
     model = run_model(params, folder)
+    spread = check_range(model)
     code = int(model["model_code"])
 
     # TRANSISTORS AT THE MODEL'S CODE
@@ -329,6 +351,8 @@ def main():
                  "noisy_worst_residual_mv", "noisy_worst_offset_mv", "noisy_mean_offset_mv",
                  "noisy_rms_offset_mv"):
         print(f"{name} = {model[name]:.6g}")
+    for name, value in spread.items():
+        print(f"{name} = {value:.6g}")
     print(f"code = {code}")
     for label, result in zip(("m200", "0", "p200"), transistor):
         print(f"transistor_vh_{label}_v = {result['held']:.7f}")

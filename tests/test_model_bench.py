@@ -149,10 +149,102 @@ def test_simplify_keeps_corners_only():
 
 
 # MODEL ON ITS DESIGN VALUES
+# One seed a position keeps the range short here; the bench runs 67.
+SHORT_RANGE = ["+range_seeds=1"]
+QUIET = {name: 0.0 for name in ("reset_noise", "hold_noise", "det_noise", "other_noise",
+                                "comp_noise")}
+
+
 def test_model_calibrates_in_sixteen_clocks(tmp_path):
     # Every noiseless step is decided by its first two votes, after the two synchroniser edges.
-    model = bench.run_model({}, tmp_path)
+    model = bench.run_model({}, tmp_path, SHORT_RANGE)
     assert model["model_cal_clocks"] == 16
     assert model["noisy_not_done"] == 0
     assert 16 <= model["noisy_max_cal_clocks"] <= 23
     assert abs(model["model_offset_mv"]) <= 1.0 + 1e-9
+
+
+# OFFSETS ACROSS THE TRIM RANGE
+def test_range_without_noise_ends_within_half_a_step(tmp_path):
+    # At the design values a step is 2 mV, calibration mode sits 1 mV above normal mode, and the
+    # noiseless output at a position of phase p is (2p - 1) mV. Nulls between codes 0 and 1 need
+    # -122 to -120 mV at X, referred to VO, and nulls between codes 126 and 127 need 130 to 132 mV.
+    model = bench.run_model(QUIET, tmp_path, SHORT_RANGE)
+    assert model["range_positions"] == 254 and model["range_calibrations"] == 254
+    assert model["range_not_done"] == 0 and model["range_off_code_pct"] == 0
+    assert model["range_max_cal_clocks"] == 16
+    assert 0.98 < model["range_worst_offset_mv"] < 1.0
+    assert model["range_worst_offset_mv"] == model["range_noiseless_worst_offset_mv"]
+    assert model["range_over_1mv_pct"] == 0
+    assert -122.0 < model["range_placed_min_mv"] < -120.0
+    assert 130.0 < model["range_placed_max_mv"] < 132.0
+    assert model["range_worst_wrong_bit"] == -1
+
+
+def listing(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("position "):
+            words = line.split()
+            rows.append({key: float(value) for key, value in zip(words[0::2], words[1::2])})
+    return rows
+
+
+def test_range_summary_follows_its_calibrations(tmp_path):
+    model = bench.run_model({}, tmp_path, ["+mode=range", "+range_seeds=2"])
+    rows = listing((tmp_path / "model.log").read_text())
+    assert len(rows) == model["range_calibrations"] == 508
+    offsets = [abs(row["offset_mv"]) for row in rows]
+    worst = rows[offsets.index(max(offsets))]
+    assert model["range_worst_offset_mv"] == pytest.approx(max(offsets), abs=1e-4)
+    assert model["range_worst_position"] == worst["position"]
+    assert model["range_worst_seed"] == worst["seed"]
+    over = sum(offset > 1.0 for offset in offsets)
+    assert model["range_over_1mv_pct"] == pytest.approx(100.0 * over / len(rows), abs=1e-3)
+    assert model["range_max_cal_clocks"] == max(row["clocks"] for row in rows)
+    assert 0 < model["range_off_code_pct"] < 50
+    for row in rows:
+        assert row["nulling"] == row["position"] // 2
+        assert 0.0 <= row["phase"] < 1.0
+        differ = int(row["code"]) ^ int(row["nulling"])
+        assert row["wrong_bit"] == differ.bit_length() - 1
+
+
+def range_figures(**changes):
+    model = {name: 1.0 for name in bench.RANGE_FIGURES}
+    model.update(range_positions=254, range_calibrations=17018, range_worst_offset_mv=1.5)
+    model.update(changes)
+    return model
+
+
+def test_check_range_passes_a_whole_run():
+    assert bench.check_range(range_figures())["range_worst_offset_mv"] == 1.5
+
+
+@pytest.mark.parametrize("changes", [{"range_calibrations": 16999}, {"range_positions": 63},
+                                     {"range_worst_offset_mv": float("nan")}])
+def test_check_range_refuses_a_short_or_garbled_run(changes):
+    with pytest.raises(bench.BenchError):
+        bench.check_range(range_figures(**changes))
+
+
+def test_check_range_refuses_a_missing_figure():
+    model = range_figures()
+    del model["range_worst_offset_mv"]
+    with pytest.raises(bench.BenchError):
+        bench.check_range(model)
+
+
+@pytest.mark.parametrize("stdout", ["model_code = 51\nrange_positions = 254\n",
+                                    "fail: the noiseless search at position 3 ended at code 2, "
+                                    "not 1\nbench_complete = 1\n"])
+def test_unfinished_model_run_fails(tmp_path, monkeypatch, stdout):
+    def fake_run(*args, **kwargs):
+        class Done:
+            returncode = 0
+            stderr = ""
+        Done.stdout = stdout
+        return Done()
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    with pytest.raises(bench.BenchError):
+        bench.run_model({}, tmp_path)
