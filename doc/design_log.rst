@@ -1036,11 +1036,12 @@ nulling code, and 67 seeded noisy searches follow (17,018 calibrations a corner)
 like the 200, on the model's noiseless normal-mode output at the final code less VCM, and the worst
 is held to 2 mV by the ``noisy_offset_range`` row. The calibrations run back to back, with the
 reset pulse between two VOTE pulses. That adds 26 to 27 s of vvp CPU time a corner to the 0.35 s
-that the rest of the model takes. The signoff sim of the model bench took 5.4 to 5.5 min of CPU time a
-corner with two corners running side by side.
+that the rest of the model takes. The whole model bench, block runs included, took 4.7 to 5.4 min
+of CPU time a corner. The planted faults, which rerun the model bench, and a whole sign-off run have not
+been run with the longer bench.
 
-Results of ``signoff sim signoff/gonda.toml model`` at each corner on this commit (model figures,
-with parameters from block runs on the extracted core and schematic blocks):
+Results of ``signoff sim signoff/gonda.toml model`` at each corner at bde088b (model figures, with
+parameters from block runs on the extracted core and schematic blocks):
 
 .. list-table::
    :header-rows: 1
