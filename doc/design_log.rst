@@ -1063,25 +1063,6 @@ deck at tt (three conversions at code 64, +200 fF after -200 fF, other blocks sc
 groups of the extracted wiring capacitors from a copy of its netlist. The figure is the 3-point INL,
 two thirds of the 0 fF point's distance from the line through the two full-scale points.
 
-Noisy calibrations across the trim range
-----------------------------------------
-
-The 200 seeded calibrations of the model bench all start from the corner's own offset, so the null
-sits at one phase against the trim step. The bench now also places an offset at X, referred to VO
-(the model's ``det_offset``), present in both calibration and normal mode. There are 254
-positions, two for every nulling code from 0 to 126, each with its phase between the code and the
-next taken from the golden-ratio sequence. A noiseless search at each position must end at its
-nulling code, and 67 seeded noisy searches follow (17,018 calibrations a corner). Each is judged
-like the 200, on the model's noiseless normal-mode output at the final code less VCM, and the worst
-is held to 2 mV by the ``noisy_offset_range`` row. The calibrations run back to back, with the
-reset pulse between two VOTE pulses. That adds 26 to 27 s of vvp CPU time a corner to the 0.35 s
-that the rest of the model takes. The whole model bench, block runs included, took 4.7 to 5.4 min
-of CPU time a corner. The planted faults, which rerun the model bench, and a whole sign-off run have not
-been run with the longer bench.
-
-Results of ``signoff sim signoff/gonda.toml model`` at each corner at bde088b (model figures, with
-parameters from block runs on the extracted core and schematic blocks):
-
 .. list-table::
    :header-rows: 1
 
@@ -1129,6 +1110,28 @@ the switch's stress (pending row ``ssw_stress``).
 The ramp controller on transistors drives S from a different stage than the kit cells did, which
 changes the S edge and may be why INL fell from 0.66 to 0.26 mV at tt. The old controller was not
 rerun to check this.
+
+Noisy calibrations across the trim range
+----------------------------------------
+
+The 200 seeded calibrations of the model bench all start from the corner's own offset, so the null
+sits at one phase against the trim step. The bench now also places an offset at X, referred to VO
+(the model's ``det_offset``), present in both calibration and normal mode. There are 254
+positions, two for every nulling code from 0 to 126, each with its phase between the code and the
+next taken from the golden-ratio sequence. A noiseless search at each position must end at its
+nulling code, and 67 seeded noisy searches follow (17,018 calibrations a corner). Each is judged
+like the 200, on the model's noiseless normal-mode output at the final code less VCM, and the worst
+is held to 2 mV by the ``noisy_offset_range`` row. The calibrations run back to back, with the
+reset pulse between two VOTE pulses. That adds 26 to 27 s of vvp CPU time a corner to the 0.35 s
+that the rest of the model takes. The whole model bench, block runs included, took 4.7 to 5.4 min
+of CPU time a corner. The planted faults, which rerun the model bench, and a whole sign-off run have not
+been run with the longer bench.
+
+Results of ``signoff sim signoff/gonda.toml model`` at each corner at bde088b (model figures, with
+parameters from block runs on the extracted core and schematic blocks):
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - Placed offsets
