@@ -3,14 +3,14 @@
 * INPUT STAGE
 * The input pair sits in its own p-well (deep n-well) with the bulk on the tail node. Body
 * effect would cost 40 mV of tail headroom at the slow corner.
-xm1a o1m X t1 t1 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; lvt, 43 uA at gm/ID 21: 0.93 mS for the noise budget
-xm1b o1p VCM t1 t1 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; 0.27 uA/sq: Vgs 0.56 V at slow, so the tail keeps 0.12 V at VCM 0.8 V
-xmt1 t1 VBZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} m=36  ; 90 uA
-xmx1a o1p X o1p t1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; held off, its overlap cancels the Miller part of the m1a gate-drain cap
-xmx1b o1m VCM o1m t1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xr1a VDD o1m VSS sky130_fd_pr__res_high_po_0p35 l=12.5  ; 13.4 kOhm: 0.58 V drop, gain 11
-xr1b VDD o1p VSS sky130_fd_pr__res_high_po_0p35 l=12.5
-xc1 o1p o1m sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  ; 145 fF: first pole near 20 MHz sets the noise bandwidth
+xm1a o1m X t1 t1 sky130_fd_pr__nfet_01v8_lvt w=116 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; lvt, 65 uA at gm/ID 21: 1.34 mS for the noise budget
+xm1b o1p VCM t1 t1 sky130_fd_pr__nfet_01v8_lvt w=116 l=0.5 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; 0.28 uA/sq: Vgs 0.56 V at slow, so the tail keeps 0.12 V at VCM 0.8 V
+xmt1 t1 VBZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} m=52  ; 130 uA
+xmx1a o1p X o1p t1 sky130_fd_pr__nfet_01v8_lvt w=58 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; held off, its overlap cancels the Miller part of the m1a gate-drain cap
+xmx1b o1m VCM o1m t1 sky130_fd_pr__nfet_01v8_lvt w=58 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xr1a VDD o1m VSS sky130_fd_pr__res_high_po_0p35 l=8.33  ; 9.25 kOhm: 0.58 V drop, gain 11
+xr1b VDD o1p VSS sky130_fd_pr__res_high_po_0p35 l=8.33
+xc1 o1p o1m sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35  ; 220 fF: first pole near 20 MHz sets the noise bandwidth and most of the delay
 xmc1 o1p o1p o1m VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}  ; back-to-back clamps, Vt 0.7 V with body effect
 xmc2 o1m o1m o1p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 

@@ -430,20 +430,20 @@ def stage_rows(n):
 
 
 # ZERO-CROSSING DETECTOR
-input_pair = Row(paired("ABBAABBA", {"A": ("X", "o1m"), "B": ("VCM", "o1p")}, "t1", 0.5, dummy="t1"), 10, "n",
+input_pair = Row(paired("ABBAABBA", {"A": ("X", "o1m"), "B": ("VCM", "o1p")}, "t1", 0.5, dummy="t1"), 14.5, "n",
                  top=["o1m", "o1p", "X"], bottom=["t1", "VCM"],
                  bars=[("t", "X", 9, "m1", None), ("b", "VCM", (8, 10), "m1", None),
                        ("b", "t1", 0, "li", [0]), ("b", "t1", 18, "li", [17])], lvt=True)
 # Two fingers of 20 for each device put 3.6 um2 more drain on o1m and slowed the detector by 0.07 ns.
 miller = Row(["t1", ("t1", 0.35), "t1", None, "o1p", ("X", 0.35), "o1p", ("X", 0.35), "o1p", None,
               "o1m", ("VCM", 0.35), "o1m", ("VCM", 0.35), "o1m", ("VCM", 0.35), "o1m", ("VCM", 0.35), "o1m", None,
-              "o1p", ("X", 0.35), "o1p", ("X", 0.35), "o1p", None, "t1", ("t1", 0.35), "t1"], 10, "n",
+              "o1p", ("X", 0.35), "o1p", ("X", 0.35), "o1p", None, "t1", ("t1", 0.35), "t1"], 14.5, "n",
              top=["o1p", "X"], bottom=["o1m", "VCM", "t1"],
              bars=[("t", "X", 7, "m1", None), ("b", "VCM", (4, 10), "m1", None),
                    ("t", "t1", 0, "li", [0]), ("t", "t1", 14, "li", [9])], lvt=True)
 clamps = Row(["o1m", ("o1p", 0.35), "o1p", ("o1m", 0.35), "o1m"], 2, "n", top=["o1p"], bottom=["o1m", "VSS"],
              bars=[("t", "o1p", 0, "m1", None), ("b", "o1m", 1, "m1", None)], lvt=True, tap="VSS")
-resistors = ResistorPair(12.5, "VDD", ("o1m", "o1p"), "VSS")
+resistors = ResistorPair(8.33, "VDD", ("o1m", "o1p"), "VSS")
 converter = Row(["l1", ("o4m", 0.5), "t5", ("o4p", 0.5), "l0"], 2, "n", top=["l1", "l0"],
                 bottom=["t5", "o4m", "o4p", "VSS"], bars=[("b", "o4m", 0, "m1", None), ("b", "o4p", 2, "m1", None)],
                 tap="VSS")
@@ -476,7 +476,8 @@ def tail_row(order):
 # The tails are w=2 fingers like the bias diode, because wider fingers copy it long. At 0.3 V of drain a w=4 finger
 # carries 8, 14 and 4 % more than two w=2 units at tt, slow and fast, too uneven to size away. The lower four rows are
 # mirrored through the centre into the upper four, so every tail has its centroid in the middle of the array.
-TAIL_ROWS = [["t2", "t1", "t1", "t3"], ["t1", "t4", "t1", "t1"], ["t4", "t1", "t5", "t1"], ["t3", "t1", "t2", "t1"]]
+TAIL_ROWS = [["t2", "t1", "t1", "t1", "t3"], ["t1", "t4", "t1", "t1", "t1"], ["t4", "t1", "t5", "t1", "t1"],
+             ["t3", "t1", "t2", "t1", "t1"]]
 tails = [tail_row(order) for order in TAIL_ROWS + [order[::-1] for order in TAIL_ROWS[::-1]]]
 
 # RAMP CURRENT SOURCES
@@ -532,6 +533,7 @@ right_column = [switch_control, switch_top, switch_lift, switch_main, switch_off
 right_column += stage_rows(4) + [resistors]
 extra_gap = {id(switch_top): 1.4}     # nwells of VDD and of the boosted node 1.27 um apart
 SUPPLIES = ("VDD", "VSS")
+C1_SIDE = 10.35                 # band-limiting MIM of the first stage
 
 
 def stack(column, edge, side):
@@ -558,9 +560,9 @@ def place(channel):
         return [block for block in column if origins[id(block)][1] + block.bottom_edge < high + 3
                 and origins[id(block)][1] + block.top_edge > low - 3]
 
-    y0 = origins[id(input_stage)][1] + input_stage.bottom_edge - 3.2 - 8.5
-    edge = min(origins[id(block)][0] + block.left for block in beside(left_column, y0 - 1.6, y0 + 8.5))
-    mim(snap(edge - 3.0 - 8.5), y0, 8.5, "o1p", "o1m", "right")
+    y0 = origins[id(input_stage)][1] + input_stage.bottom_edge - 3.2 - C1_SIDE
+    edge = min(origins[id(block)][0] + block.left for block in beside(left_column, y0 - 1.6, y0 + C1_SIDE))
+    mim(snap(edge - 3.0 - C1_SIDE), y0, C1_SIDE, "o1p", "o1m", "right")
     y0 = origins[id(switch_control)][1] + 2.0
     edge = max(origins[id(block)][0] + block.right for block in beside(right_column, y0 - 1.6, y0 + 9.0))
     mim(snap(edge + 3.0), y0, 9.0, "top", "bottom", "left")
