@@ -599,8 +599,22 @@ for net in sorted({net for net, side in levels if side == "left" and (net, "righ
         levels[(net, "left")].append(y)
         levels[(net, "right")].append(y)
 
+# The level converter's spines take the lanes between the right VDD and VSS spines, so VSS screens them from every
+# gain stage. At the trip point the converter's gain is high enough that 0.3 fF from l2 back to o2m and o3m made
+# the extracted detector peak near 10 MHz and nearly doubled its input noise at tt.
+CONVERTER_NETS = ("DET", "l0", "l1", "l2")
+
+
+def lane_order(item):
+    net, side = item
+    rank = 3
+    if side == "right":
+        rank = 0 if net == "VDD" else 1 if net in CONVERTER_NETS else 2 if net == "VSS" else 3
+    return (side, rank, min(levels[item]), net)
+
+
 lanes, busy = {}, {"left": [], "right": []}
-for item in sorted(levels, key=lambda item: (min(levels[item]), item)):
+for item in sorted(levels, key=lane_order):
     low, high = min(levels[item]) - 0.6, max(levels[item]) + 0.6
     spans = busy[item[1]]
     lane = next((n for n, taken in enumerate(spans) if all(high < a or low > b for a, b in taken)), len(spans))
