@@ -1023,3 +1023,195 @@ planted faults 9.1 min. The fewer-finger core measured above would take about 7 
 
 INL on transistors fell from 0.66, 0.50 and 0.60 mV to 0.26, 0.23 and 0.47 mV at tt, slow and fast
 in the same run. We have not found which change of the ramp controller did it.
+
+Detector noise in the votes
+---------------------------
+
+Each calibration vote sees the channel's noise, and the detector's term was the largest part of it.
+We measured it with ``signoff sim`` of the ``noise``, ``zcd_noise``, ``zcd_op`` and ``zcd`` benches
+at tt, slow and fast on 45c8519, once on the schematic (``--schematic``) and once with the core
+extracted (``noise`` and ``zcd`` only, since the other two hold the detector alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - 45c8519
+     - tt
+     - slow
+     - fast
+   * - term_detector_uv, schematic
+     - 277.5
+     - 196.4
+     - 406.5
+   * - out_noise_uv, schematic
+     - 332.5
+     - 249.3
+     - 461.5
+   * - term_detector_uv, extracted
+     - 448.8
+     - 182.2
+     - 377.3
+   * - out_noise_uv, extracted
+     - 490.8
+     - 238.0
+     - 435.9
+   * - zcd delay_fall_ns, extracted
+     - 14.28
+     - 15.60
+     - 13.76
+   * - zcd idd_ua, extracted
+     - 157.5
+     - 153.7
+     - 162.0
+
+On the schematic the input pair gives 79 % of the detector's output noise power at tt (84 % at slow,
+72 % at fast), the stage 2 pair 11 % (9 and 13 %), the poly loads 5 % and everything after stage 2
+about 5 %. These shares come from the per-device contributions of a copy of the ``zcd_noise`` deck
+run with a summary point. Fast is the worst corner because hot devices lower gm/ID to 19 and the low
+resistor corner lowers the load, so the first stage's gain falls to 9.
+
+The first stage's integrated input noise goes roughly as the square root of gamma kT/(A C). Its pole
+also sets most of the delay, and with the pole held (R C fixed) the product A C is gm times the time
+constant, so at a given delay only gm lowers it. A larger load drop raises A but needs a smaller C
+for the same pole, and only helps by shrinking the stage 2 share. So the tail current is the lever,
+and it is paid in supply current. Its noise power falls as 1/I, but the stage 2 share does not, so
+44 % more current gave 12 % less detector noise.
+
+**The extracted detector peaked at tt.** With the core extracted the tt figure was 1.6 times the
+schematic one, while slow and fast came out lower. In a copy of the noise bench's detector path the
+extracted chain had a gain of 226 at 1 kHz and 547 at 10 MHz. Removing single coupling capacitors
+from the extracted netlist found the cause: l2 coupled 0.16 fF to o2m and 0.65 fF to o3m, and l0
+0.86 fF to o3m, mostly through met3 spines on neighbouring lanes of the routing channel. The two
+from l2 carried the effect. The .noise
+operating point at tt leaves l2 at 1.25 V, inside the converter's high-gain region, so these close a
+loop. At slow l2 sits at the rail and at fast near 0.5 V, and the same netlist showed no peak there.
+Without the three capacitors the peak vanished and the delay stayed at 14.25 ns.
+
+Attempts, all at tt, slow and fast unless noted:
+
+1. First stage scaled by 1.44 at the same load drop and pole (18bf6f5, kept). The tail takes 52
+   units (130 uA), the pair 116 um, the Miller devices 58 um, the loads 9.25 kohm (0.58 V drop as
+   before) and the MIM 220 fF, sized so that the gain from X to the first stage's output still falls
+   by 3 dB at 18.3 MHz with the ``zcd_noise`` source. The tail array takes five fingers a row. DRC
+   and LVS clean, and ``signoff run signoff/core.toml`` passed (gain error 0.11 %).
+2. Level converter spines screened by VSS (9fe020f, kept). A first try that only kept converter and
+   gain-stage spines off neighbouring lanes left 0.33 fF from l2 to o3m and 0.14 fF to o2m, since
+   Magic couples spines several lanes apart, and the extracted input noise only fell from 66 to 50
+   uV. The converter spines now take the lanes between the right VDD and VSS spines, which left
+   under 0.01 fF and no peak (37 uV), with the channel as wide as before. DRC and LVS clean, and the
+   core sign-off passed (gain error 0.07 %).
+3. Pair widened to 160 um at 130 uA, Miller devices 80 um, MIM side 9.55 um (schematic, tt only).
+   gm/ID rose from 21.4 to 22.1, but the extra gate capacitance on X raised the reset term from
+   151.0 to 157.1 uV, so out_noise_uv rose from 306.5 to 307.4 uV. Not kept.
+4. Load drop raised from 0.58 to 0.68 V (10.9 kohm, MIM side 9.31 um, schematic). It lowered the
+   term by 1 to 4 % and the delay by 0.1 ns, but the stage 2 tails then keep 0.13 V at slow at the
+   trip point against 0.22 V, close to the 0.1 V headroom row. Not kept.
+5. MIM side 10.8 um, which spends the 0.23 ns that attempt 1 freed at tt (schematic, tt only). The
+   term fell by 1.7 % for 0.31 ns more delay, which would take the drawn core past 14.28 ns. Not
+   kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - term_detector_uv
+     - out_noise_uv
+     - delay_fall_ns
+     - idd_ua
+   * - 1, schematic
+     - 243.3, 170.5, 361.8
+     - 306.5, 231.0, 424.6
+     - 10.50, 11.35, 10.16
+     - 196.4, 192.2, 200.8
+   * - 1, extracted
+     - 388.9, 158.2, 334.1
+     - 438.5, 222.0, 401.4
+     - 14.05, 15.25, 13.56
+     - 196.0, 191.8, 201.1
+   * - 1 and 2, extracted
+     - 215.5, 152.9, 312.3
+     - 284.5, 218.0, 382.7
+     - 14.05, 15.28, 13.58
+     - 196.1, 191.7, 201.1
+   * - 3, schematic, tt
+     - 240.4
+     - 307.4
+     - 10.39
+     - 196.6
+   * - 4, schematic
+     - 236.8, 168.0, 346.8
+     - 302.2, 229.9, 412.7
+     - 10.39, 11.26, 10.02
+     - 196.3, 192.0, 200.9
+   * - 5, schematic, tt
+     - 239.2
+     - 302.9
+     - 10.81
+     - 196.4
+
+Each cell gives tt, slow and fast in that order. With both changes the extracted detector term at tt
+fell from 448.8 to 215.5 uV and the input noise from 76.9 to 36.5 uV. The schematic ``zcd_op``
+figures of attempt 1 are the same as before to within 1 mV (tail headroom 0.163, 0.123 and 0.206 V,
+saturation margin 0.312, 0.186 and 0.362 V), and ``zcd_noise`` reads 41.1, 30.9 and 56.3 uV against
+47.5, 36.1 and 64.1 uV. The drawn core's delay at tt is 14.05 ns against 14.28 ns, so the pending
+delay row is no worse. The detector's current rose by about 39 uA, to at most 201 uA at fast.
+
+``signoff sim`` of the ``channel`` bench at tt with the core extracted read a supply current of
+266.7 uA against 228.2 uA on 45c8519 (limit 500), a calibrated offset of 0.73 mV against 1.25 mV,
+and every other row of that run met.
+
+**The vote noise row got worse.** ``signoff sim`` of the ``model`` bench at the three corners, on
+45c8519 and on 9fe020f, gave these figures (core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - vote_noise_mv before
+     - 0.526
+     - 0.311
+     - 0.486
+   * - vote_noise_mv after
+     - 0.340
+     - 0.295
+     - 0.437
+   * - model_offset_mv before
+     - 0.771
+     - 0.022
+     - -0.715
+   * - model_offset_mv after
+     - -0.711
+     - 0.559
+     - -0.020
+   * - noisy_worst_residual_mv before
+     - 1.169
+     - 0.034
+     - 1.176
+   * - noisy_worst_residual_mv after
+     - 1.382
+     - 1.606
+     - 1.657
+   * - noisy_worst_offset_mv after
+     - 1.289
+     - 1.667
+     - 1.801
+
+The noise of a vote fell at every corner, but the ``vote_noise`` row now misses its 1.4 mV at slow
+and fast. The row judges one offset a corner, the noise-free null that the model finds, and the new
+core moved those nulls (the detector's delay sets the fine overshoot). At slow the null moved
+from 0.02 to 0.56 mV off its code, 1.9 vote sigmas from a threshold, and at fast from 0.71 to 0.02
+mV off, where a wrong majority now costs a whole code instead of returning to the neighbour that the
+null almost reached. One wrong majority in 200 seeds is then enough. A short Monte Carlo of the
+idealised search (majority of three Gaussian votes, null spread evenly over the trim range, no
+systematic terms, four million searches, not kept in the project) puts the share of searches whose
+residual exceeds 1.4 mV at 2.3, 0.73 and 0.92 % before and 0.37, 0.59 and 0.56 % after at tt, slow
+and fast, and the share above 2 mV at tt at 2.5e-4 before and 1e-6 after. So the change helps the
+calibration that the design review asks to judge, and the row stays missed until it judges offsets
+spread across the trim range. The row stands on the pending list with these figures.
+
+Not run: mismatch samples of any bench, the crossed corners, the ``channel`` bench at slow and fast,
+the sweeps and the whole sign-off of the channel's configuration. The datasheet and the generated
+corner records still show the old detector.
