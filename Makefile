@@ -3,6 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= channel
+JOBS ?= 2
 CONFIG := signoff/gonda.toml
 
 .PHONY: all deps rtl test channel bench signoff tables logic flow crossed layout offset-split offset-drift threshold-check settings-check model model-records sweeps datasheet profile clean
@@ -52,13 +53,13 @@ offset-split: deps rtl layout
 # Calibrates the channel at 27 C at tt, ss and ff (1.8 V), then converts zero input at each
 # calibrated code at -20, 27 and 85 C, in doc/offset_drift.txt. Run outside CI.
 offset-drift: deps rtl layout
-	$(PYTHON) tools/offset_drift.py -j 2
+	$(PYTHON) tools/offset_drift.py -j $(JOBS)
 
 # CALIBRATION ON A THRESHOLD
 # The tt channel and the model with a charge on X that puts the null on bit 6's decision threshold,
 # in doc/threshold_check.txt. Run outside CI.
 threshold-check: deps rtl layout
-	$(PYTHON) tools/threshold_check.py -j 2
+	$(PYTHON) tools/threshold_check.py -j $(JOBS)
 
 # MODEL
 # The model bench at every corner: block runs, the model's calibration, the transistors at its code.

@@ -180,11 +180,11 @@ def main(argv=None):
         "that run's parameters. The channel has the core extracted and every other analog block",
         "schematic, with the logic co-simulated from rtl/gonda_cal.sv.",
         "",
-        f"Charge placed on X in every conversion: {charge:.3f} fC (channel.sp placed_fc), which moves the",
-        f"held output by {-charge / (reference['cf'] * 1e15):+.3f} mV at the channel's Cf of "
-        f"{reference['cf'] * 1e12:.4f} pF.",
-        f"It puts the calibration-mode output at code {TRIAL_CODE} (bit 6's trial) on the comparator's trip "
-        f"point of {trip * 1e3:+.3f} mV.",
+        "The placed run is benches/channel.sp with a bench step through 10 fF onto X added after the",
+        f"sensor. It places {charge:.3f} fC on X in every conversion, which moves the held output by",
+        f"{-charge / (reference['cf'] * 1e12):+.3f} mV at the channel's Cf of {reference['cf'] * 1e12:.4f} pF.",
+        f"That puts the calibration-mode output at code {TRIAL_CODE} (bit 6's trial) of the run without it",
+        f"on the comparator's trip point of {trip * 1e3:+.3f} mV.",
         f"The model takes it as det_offset = {det_offset * 1e3:+.4f} mV at X (beta {params['beta']:.5g}, "
         f"Cf {params['cf_pf']:.5g} pF).",
         "",
