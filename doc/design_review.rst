@@ -250,10 +250,15 @@ that covers it.
        the trim range, 0.018 % of calibrations at tt end over 2 mV, where a bit's threshold sits
        near the null.
      - serious
-     - Open. The detector's share of the vote noise must come down, and a row must judge at least
-       17,000 model calibrations a corner over spread offsets.
-     - Not yet. The logic bench spreads 200 noisy calibrations over the trim range at the model's
-       design values and prints the worst residual only.
+     - The detector's first stage runs at 130 uA at the same load drop and pole, and the level
+       converter's wiring is shielded from the gain stages, which takes its noise term at tt from
+       449 to 216 uV and the vote noise from 0.53 to 0.34 mV. The model bench places the offset at
+       254 positions across the trim range and runs 17,018 noisy calibrations a corner.
+     - Row ``noisy_offset_range`` (at most 2 mV at every corner: 1.69, 1.84 and 1.80 mV, none over
+       2 mV) and its fraction over 1 mV, bench ``noise``, and ``make threshold-check``, which
+       calibrates the transistors at tt with the null on bit 6's threshold (design log, "Noisy
+       calibrations across the trim range", "Detector noise in the votes" and "Calibration with
+       the null on a threshold").
    * - D2
      - The block benches fed their tails from a w = 2 diode while the product's bias cell mirrored
        a w = 8 one, so at slow the detector's first tail carried 66.7 uA in the product against
@@ -300,9 +305,16 @@ that covers it.
        calibration mode, the sweeps run at code 64, the supply current leaves out the reference
        inputs, and the INL rise with the core extracted has no recorded cause.
      - minor
-     - Open, except that the offset before calibration now comes from the conversion at the reset
-       code (E6).
-     - Not yet.
+     - The offset before calibration keeps its condition in its name (calibration mode, reset
+       code), and the core bench prints it in normal mode at code 64. The channel bench prints the
+       currents drawn from VCM, VTRH, VTRL, VEXH and VEXL. The INL rise is traced to 2.85 fF from S
+       to the switch's control node at tt and to the boosted gate's own capacitance at fast, which
+       bend the transfer in opposite directions, so moving one makes the worst corner worse. The
+       sweeps still run at code 64.
+     - Rows ``offset_before`` and ``core_offset_code64`` (printed only), the channel's
+       ``ref_*_ua`` figures, the design log ("What bends the transfer with the core extracted"),
+       and ``make offset-drift``, which holds the 27 C code from -20 to 85 C at each process
+       corner (``doc/offset_drift.txt``).
    * - E1
      - A code set on CLK's fall reaches the trim plates after X's reset has opened, so every changed
        bit moves its plate while X floats and adds no charge to the first conversion at its code.
@@ -321,8 +333,11 @@ that covers it.
      - Two hundred seeds cannot judge a 0.018 % tail, and the 1.4 mV row fails at slow over spread
        offsets.
      - serious
-     - Open. The 1.4 mV row stays, and a row over at least 17,000 calibrations a corner is to come.
-     - Not yet.
+     - The 1.4 mV row stays as it is, and ``noisy_offset_range`` judges 17,018 calibrations a corner
+       across the trim range.
+     - Row ``noisy_offset_range``. The 1.4 mV row now misses at slow and fast (1.61 and 1.66 mV),
+       because the quieter detector moved each corner's own null next to a decision threshold,
+       and stands on the pending list with that reason.
    * - E4
      - A budget of 150,000 Newton iterations is 7.5 minutes at 3 ms an iteration, not 5.
      - serious
