@@ -96,3 +96,10 @@ def test_run_folder_must_be_single(tmp_path):
 def test_run_folder_found(tmp_path):
     (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
     assert threshold_check.run_log(tmp_path, "model", "command.log") == tmp_path / "spec" / "model" / "tt" / "command.log"
+
+
+@pytest.mark.parametrize("margin, passed", [(0.036, True), (-0.036, True), (0.2, False), (-0.2, False)])
+def test_placement_limit(margin, passed):
+    result, line = threshold_check.placement(margin)
+    assert result is passed
+    assert ("FAILED" in line) is not passed

@@ -26,6 +26,7 @@ rplace place_src place 50
 cplace place x 10f
 """
 TRIAL_CODE = 64  # bit 6 set and the bits below clear, the reset code
+PLACEMENT_LIMIT_MV = 0.1  # bit 6 margin of the placed run, a fifth of a vote's noise at tt
 MODEL_PARAMETERS = ["vcm", "out_ref", "cal_ref", "gain", "cf_pf", "beta", "calm_fc", "cal_slope",
                     "cal_delay", "cal_pedestal", "comp_trip", "reset_noise", "hold_noise", "det_noise",
                     "other_noise", "comp_noise"] + [f"bit{i}_fc" for i in range(7)] + [
@@ -101,6 +102,14 @@ def first_vote(text):
     return int(match.group(1)), int(match.group(2)), float(match.group(3))
 
 
+def placement(margin_mv):
+    """Whether the placed run's null sits on the threshold, and the line that says so."""
+    if abs(margin_mv) <= PLACEMENT_LIMIT_MV:
+        return True, f"Placement passed: the placed run's bit 6 margin is within {PLACEMENT_LIMIT_MV} mV."
+    return False, (f"Placement FAILED: the placed run's bit 6 margin of {margin_mv:.3f} mV is beyond "
+                   f"{PLACEMENT_LIMIT_MV} mV, so its null is not on the threshold.")
+
+
 def trace_model(params, folder):
     args = [f"+{name}={value:.9g}" for name, value in params.items()]
     done = subprocess.run(["vvp", "-n", "model.vvp", "+mode=trace", "+seed=0"] + args, cwd=folder,
@@ -161,6 +170,7 @@ def main(argv=None):
     simulate(["channel_placed"], {"placed_fc": f"{charge:.4f}"}, placed_run, 1, config)
     placed = channel_figures(run_log(placed_run, "channel_placed"))
     margin_mv = (placed["vh_trial"] - placed["vcm"] - trip) * 1e3
+    placed_on_threshold, placed_line = placement(margin_mv)
 
     # MODEL WITH THE SAME CHARGE
     model_folder = args.scratch / "model"
@@ -168,7 +178,7 @@ def main(argv=None):
     det_offset = model_offset_v(charge, params["beta"], params["cf_pf"])
     model_params = {**params, "det_offset": det_offset}
     model = run_model(model_params, model_folder)
-    vote_code, vote, vote_vh = first_vote(trace_model(model_params, model_folder))
+    vote_code, _, vote_vh = first_vote(trace_model(model_params, model_folder))
     if vote_code != TRIAL_CODE:
         raise SystemExit(f"the model's first vote is at code {vote_code}, not {TRIAL_CODE}")
     model_margin_mv = (vote_vh - params["vcm"] - trip) * 1e3
@@ -200,6 +210,7 @@ def main(argv=None):
         "",
         "The bit 6 margin is the calibration-mode output at the trial code less VCM and the trip point,",
         "so a positive margin keeps bit 6 and a negative one clears it.",
+        placed_line,
         f"Transistors, charge placed: {placed['cal_clocks']} calibration clocks, offset before calibration "
         f"{placed['offset_before_signed_mv']:.3f} mV.",
         f"Model, charge placed, 200 seeded noisy calibrations: worst offset {model['noisy_worst_offset_mv']:.3f} mV, "
@@ -209,7 +220,7 @@ def main(argv=None):
     ]
     args.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0
+    return 0 if placed_on_threshold else 1
 
 
 if __name__ == "__main__":
