@@ -1023,3 +1023,123 @@ planted faults 9.1 min. The fewer-finger core measured above would take about 7 
 
 INL on transistors fell from 0.66, 0.50 and 0.60 mV to 0.26, 0.23 and 0.47 mV at tt, slow and fast
 in the same run. We have not found which change of the ramp controller did it.
+
+Offset over temperature after one calibration
+---------------------------------------------
+
+The channel calibrates once at start-up, so the offset that it keeps at another temperature is the
+calibrated code's offset there. ``make offset-drift`` calibrates the channel at 27 C and 1.8 V at
+tt, ss and ff (the ss and ff corners carry the R and C of the locked slow and fast corners), then
+runs the ``fixed_code`` deck at each calibrated code with CALM low at -20, 27 and 85 C. Both decks
+have the core extracted and every other block schematic. The channel's code comes from the
+co-simulated logic, and ``fixed_code`` sets the same code from bench levels through the same kit
+buffers. At 27 C the fixed-code deck lands within 0.06 mV of the channel's own calibrated offset at
+every corner, so it stands in for the channel at the two ends (``doc/offset_drift.txt``, from
+``make offset-drift`` at 8c1ee66).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Channel, 27 C
+     - Fixed code, -20 C
+     - 27 C
+     - 85 C
+     - Drift
+   * - tt
+     - 52
+     - -1.253 mV
+     - -0.662 mV
+     - -1.288 mV
+     - -2.126 mV
+     - -13.95 uV/K
+   * - ss, 1.8 V
+     - 53
+     - -0.572 mV
+     - -0.091 mV
+     - -0.562 mV
+     - -1.325 mV
+     - -11.75 uV/K
+   * - ff, 1.8 V
+     - 50
+     - -0.920 mV
+     - -0.332 mV
+     - -0.980 mV
+     - -1.753 mV
+     - -13.54 uV/K
+
+The offset falls by 1.2 to 1.5 mV from -20 to 85 C at every corner, nearly linearly. Only the three
+process corners at 1.8 V were run; the supply ends and the mismatch samples were not.
+
+Offset past 2 mV at 85 C after a calibration at 27 C
+----------------------------------------------------
+
+At tt the code found at 27 C holds -2.13 mV at 85 C (about -2.09 mV with the 27 C difference between
+the two decks taken off), beyond the specification's 2 mV. The calibration leaves -1.25 mV at 27 C,
+most of it quantisation, and the drift adds -0.84 mV on the way to 85 C.
+
+The model bench at tt_cold and tt_hot (``signoff sim`` of ``signoff/studies/studies.toml`` at
+7e7ef35) and at tt (the run without a placed charge in ``make threshold-check`` at b8c9866, with the
+same cells) gives the cause. The
+detector's delay at the fine crossing grows from 14.13 to 14.62 and 15.27 ns at -20, 27 and 85 C
+while the fine slope stays within 1.2 % (1.502, 1.494 and 1.482 mV/ns), so the fine overshoot grows
+from 21.23 to 21.83 and 22.64 mV. That is 1.40 mV over the range, against the 1.46 mV that the
+transistors drift at code 52. The crossing level and the switch pedestal move by about 0.3 mV each
+in opposite directions and cancel.
+
+The fix is not made here. Either the fine overshoot must stop following temperature (for example
+a fine current that falls as the detector slows, so that slope times delay holds), or the system
+must recalibrate once the die has moved by more than about 40 K. Until then a start-up calibration
+at room temperature does not hold 2 mV at 85 C at tt.
+
+Calibration with the null on bit 6's threshold
+----------------------------------------------
+
+The channel runs calibrate each corner's own offset, and none of them puts the null on a bit's
+decision threshold, which is where noisy votes go wrong (D1 in the design review). ``make
+threshold-check`` first runs the tt channel and the model bench as they are. The channel's
+calibration-mode output at code 64, where bit 6 is decided, sat 24.12 mV below the comparator's trip
+point (-0.171 mV, from the model bench's comparator run), so -24.09 fC on X lifts it onto that
+point. The target then runs a copy of the channel deck with a bench step through 10 fF onto X added
+after the sensor. The step rises at the start of PH2 and returns in PH1 while X is in reset, so the
+charge enters every conversion in both modes as a fixed offset. ``benches/channel.sp`` itself is
+unchanged, because an ngspice ``.if`` around the added lines broke the kit's parameter handling
+(undefined resistor and capacitor parameters, the run stopped), and a zero-valued capacitor left in
+the deck changed its time steps (0.3 uV at the first vote in a 3 us cut of the deck). The model has
+no input for a charge at X, so it gets the same shift through its ``det_offset`` plusarg (4.076 mV
+at X, which moves its output by 24.1 mV through beta).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Code
+     - Offset
+     - Bit 6 margin
+   * - Transistors, nothing placed
+     - 52
+     - -1.253 mV
+     - -24.118 mV
+   * - Transistors, -24.09 fC placed
+     - 64
+     - -1.100 mV
+     - +0.036 mV
+   * - Model, nothing placed
+     - 51
+     - +0.771 mV
+     -
+   * - Model, the same offset placed
+     - 63
+     - +0.905 mV
+     - -0.036 mV
+
+The margin is the calibration-mode output at code 64 less VCM and the trip point, so the
+transistors keep bit 6 and end at 64, and the model clears it and ends at 63. Both land within
+0.04 mV of the threshold, far inside the 0.53 mV rms of a vote at tt, so with noisy votes either
+outcome is about as likely as the other. The transistor and model results differ by one step (2.0 mV), which is what a null
+on a threshold gives, and both end within 2 mV. The transistors took 16 calibration clocks. The
+model's 200 seeded noisy calibrations at the same offset all ended within 1.10 mV (rms 1.00 mV) in
+at most 17 clocks (``doc/threshold_check.txt``, channel with the core extracted and every other
+block schematic, from ``make threshold-check`` at b8c9866). Only bit 6 at tt was run; the lower
+bits' thresholds and the other corners were not.
