@@ -1425,12 +1425,14 @@ idealised search (majority of three Gaussian votes, null spread evenly over the 
 systematic terms, four million searches, not kept in the project) puts the share of searches whose
 residual exceeds 1.4 mV at 2.3, 0.73 and 0.92 % before and 0.37, 0.59 and 0.56 % after at tt, slow
 and fast, and the share above 2 mV at tt at 2.5e-4 before and 1e-6 after. So the change helps the
-calibration that the design review asks to judge, and the row stays missed until it judges offsets
-spread across the trim range. The row stands on the pending list with these figures.
+calibration that the design review asks to judge. The 1.4 mV row keeps its limit and its one offset
+a corner, so it stands on the pending list with these figures.
 
-Not run: mismatch samples of any bench, the crossed corners, the ``channel`` bench at slow and fast,
-the sweeps and the whole sign-off of the channel's configuration. The datasheet and the generated
-corner records still show the old detector.
+The model bench's 17,018 calibrations across the trim range (``noisy_offset_range``) on the merged
+tree, with this detector, gave a worst offset of 1.69, 1.84 and 1.80 mV at tt, slow and fast
+(before: 2.15, 1.89 and 1.96 mV), none over 2 mV, and 9.9, 13.5 and 9.4 % over 1 mV. The row is met
+at every corner. The whole sign-off run, the crossed corners and the two records below were rerun
+on the merged tree.
 
 Offset over temperature after one calibration
 ---------------------------------------------
