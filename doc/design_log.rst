@@ -1162,7 +1162,8 @@ parameters from block runs on the extracted core and schematic blocks):
      - 0
      - 18 clocks
 
-The row is missed at tt and stands in the pending list. Without noise the worst is 1.06, 1.12 and
+With that detector the row was missed at tt. The quieter detector of the next section meets it at
+every corner. Without noise the worst is 1.06, 1.12 and
 0.99 mV, which is half a step plus the comparator's trip point and the mode difference, so most of
 the calibrations over 1 mV are quantisation.
 
