@@ -1034,20 +1034,24 @@ margin to the end of E1, the highest DET level from the preset's start to the en
 and how far X rises above VCM in that window (``make crossed``, core extracted, code 64):
 
 - DET stays below 1 mV inside the preset and the blanking at all nine corners, and X rises at most
-  11.9 mV above VCM there (ss, 1.6 V, -20 C, low R and C). Nothing is left for the blanking to hide
+  12.0 mV above VCM there (ss, 1.6 V, -20 C, low R and C). Nothing is left for the blanking to hide
   in these runs. It stays as the guard against a DET left high from PH1 and a late preset.
 - The blanking runs from 26.5 ns (ff, 1.6 V, 85 C) to 41.2 ns (slow), and its margin to the
-  earliest crossing from 7.1 ns (ss, 1.6 V, -20 C, low R and C) to 26.2 ns. The new row
+  earliest crossing from 6.9 ns (ss, 1.6 V, -20 C, low R and C) to 25.9 ns. The new row
   ``crossed_blanking_margin`` holds the margin to 5 ns at the six crossed corners.
-- At ss, 1.6 V, -20 C with low R and C the +200 fF crossing comes 39.3 ns after E1 starts. A
-  blanking of 35 ns there leaves 4.3 ns, under the 5 ns of the margin row, so the two cannot hold
+- At ss, 1.6 V, -20 C with low R and C the +200 fF crossing comes 39.1 ns after E1 starts. A
+  blanking of 35 ns there leaves 4.1 ns, under the 5 ns of the margin row, so the two cannot hold
   together at that corner. At the calibrated code the crossing comes about 3 ns later, which leaves
-  a window under 2 ns wide, against a mismatch spread of about 1.3 ns (sigma) and a blanking that
-  must also reach 35 ns at ff with a 1.6 V supply.
+  a window under 2 ns wide, against a mismatch spread of 1.0 to 2.1 ns (sigma, below) and a
+  blanking that must also reach 35 ns at ff with a 1.6 V supply.
+
+These figures are from ``make crossed`` at 49aa122 and the core configuration's work-tree sign-off
+run of 6750c7a, both with the quieter detector. The first crossed run, before it, differed by at most
+0.3 ns.
 
 Three timers have been tried. The fixed RC gave 24.4 ns at ss with low R and C. The gate-oxide
 timer gave 36.9 to 45.4 ns and hid that corner's crossing (core bench gain error 141 %). The MIM
-timer gives 26.3 to 41.0 ns on the timing bench with at least 7.1 ns of margin. ``crossed_blanking``
+timer gives 26.3 to 41.0 ns on the timing bench with at least 6.9 ns of margin. ``crossed_blanking``
 stays on the pending list as out of reach, with 26.3 ns as its best figure.
 
 Mismatch moves the MIM timer more than it moved the gate-oxide one. Ten samples of the timing bench
@@ -1429,11 +1433,11 @@ and fast, and the share above 2 mV at tt at 2.5e-4 before and 1e-6 after. So the
 calibration that the design review asks to judge. The 1.4 mV row keeps its limit and its one offset
 a corner, so it stands on the pending list with these figures.
 
-The model bench's 17,018 calibrations across the trim range (``noisy_offset_range``) on the merged
-tree, with this detector, gave a worst offset of 1.69, 1.84 and 1.80 mV at tt, slow and fast
+The model bench's 17,018 calibrations across the trim range (``noisy_offset_range``) with this
+detector gave a worst offset of 1.69, 1.84 and 1.80 mV at tt, slow and fast
 (before: 2.15, 1.89 and 1.96 mV), none over 2 mV, and 9.9, 13.5 and 9.4 % over 1 mV. The row is met
-at every corner. The whole sign-off run, the crossed corners and the two records below were rerun
-on the merged tree.
+at every corner (work-tree sign-off run of 6750c7a). The crossed corners and the two records below
+were rerun on the same circuits.
 
 Offset over temperature after one calibration
 ---------------------------------------------
@@ -1446,7 +1450,7 @@ have the core extracted and every other block schematic. The channel's code come
 co-simulated logic, and ``fixed_code`` sets the same code from bench levels through the same kit
 buffers. At 27 C the fixed-code deck lands within 0.06 mV of the channel's own calibrated offset at
 every corner, so it stands in for the channel at the two ends (``doc/offset_drift.txt``, from
-``make offset-drift`` at 8c1ee66).
+``make offset-drift`` at 8fea92a, with the quieter detector).
 
 .. list-table::
    :header-rows: 1
@@ -1460,33 +1464,35 @@ every corner, so it stands in for the channel at the two ends (``doc/offset_drif
      - Drift
    * - tt
      - 52
-     - -1.253 mV
-     - -0.662 mV
-     - -1.288 mV
-     - -2.126 mV
-     - -13.95 uV/K
+     - -0.732 mV
+     - -0.113 mV
+     - -0.757 mV
+     - -1.592 mV
+     - -14.09 uV/K
    * - ss, 1.8 V
      - 53
-     - -0.572 mV
      - -0.091 mV
-     - -0.562 mV
-     - -1.325 mV
-     - -11.75 uV/K
+     - 0.409 mV
+     - -0.018 mV
+     - -0.794 mV
+     - -11.46 uV/K
    * - ff, 1.8 V
      - 50
-     - -0.920 mV
-     - -0.332 mV
-     - -0.980 mV
-     - -1.753 mV
-     - -13.54 uV/K
+     - -0.385 mV
+     - 0.228 mV
+     - -0.440 mV
+     - -1.212 mV
+     - -13.71 uV/K
 
-The offset falls by 1.2 to 1.5 mV from -20 to 85 C at every corner, nearly linearly. Only the three
+The offset falls by 1.2 to 1.5 mV from -20 to 85 C at every corner, nearly linearly. The first
+record, with the earlier detector at 8c1ee66, gave the same drift (-11.8 to -14.0 uV/K) around
+calibrated offsets of -1.25, -0.57 and -0.92 mV, so tt held -2.13 mV at 85 C. Only the three
 process corners at 1.8 V were run; the supply ends and the mismatch samples were not.
 
 Offset past 2 mV at 85 C after a calibration at 27 C
 ----------------------------------------------------
 
-At tt the code found at 27 C holds -2.13 mV at 85 C (about -2.09 mV with the 27 C difference between
+With the earlier detector (at 8c1ee66) the code found at 27 C at tt held -2.13 mV at 85 C (about -2.09 mV with the 27 C difference between
 the two decks taken off), beyond the specification's 2 mV. The calibration leaves -1.25 mV at 27 C,
 most of it quantisation, and the drift adds -0.84 mV on the way to 85 C.
 
@@ -1501,8 +1507,10 @@ in opposite directions and cancel.
 
 The fix is not made here. Either the fine overshoot must stop following temperature (for example
 a fine current that falls as the detector slows, so that slope times delay holds), or the system
-must recalibrate once the die has moved by more than about 40 K. Until then a start-up calibration
-at room temperature does not hold 2 mV at 85 C at tt.
+must recalibrate once the die has moved by more than about 40 K. With the quieter detector the
+calibration at 27 C leaves -0.73 mV at tt and the code holds -1.59 mV at 85 C, inside 2 mV with
+0.41 mV to spare. The drift itself is unchanged, so the margin depends on where calibration leaves
+the offset, which is up to half a step either way.
 
 Calibration with the null on bit 6's threshold
 ----------------------------------------------
@@ -1510,16 +1518,15 @@ Calibration with the null on bit 6's threshold
 The channel runs calibrate each corner's own offset, and none of them puts the null on a bit's
 decision threshold, which is where noisy votes go wrong (D1 in the design review). ``make
 threshold-check`` first runs the tt channel and the model bench as they are. The channel's
-calibration-mode output at code 64, where bit 6 is decided, sat 24.12 mV below the comparator's trip
-point (-0.171 mV, from the model bench's comparator run), so -24.09 fC on X lifts it onto that
-point. The target then runs a copy of the channel deck with a bench step through 10 fF onto X added
+calibration-mode output at code 64, where bit 6 is decided, sat 23.60 mV below the comparator's trip
+point (from the model bench's comparator run), so -23.58 fC on X lifts it onto that point. The target then runs a copy of the channel deck with a bench step through 10 fF onto X added
 after the sensor. The step rises at the start of PH2 and returns in PH1 while X is in reset, so the
 charge enters every conversion in both modes as a fixed offset. ``benches/channel.sp`` itself is
 unchanged, because an ngspice ``.if`` around the added lines broke the kit's parameter handling
 (undefined resistor and capacitor parameters, the run stopped), and a zero-valued capacitor left in
 the deck changed its time steps (0.3 uV at the first vote in a 3 us cut of the deck). The model has
-no input for a charge at X, so it gets the same shift through its ``det_offset`` plusarg (4.076 mV
-at X, which moves its output by 24.1 mV through beta).
+no input for a charge at X, so it gets the same shift through its ``det_offset`` plusarg (3.918 mV
+at X, which moves its output by 23.6 mV through beta).
 
 .. list-table::
    :header-rows: 1
@@ -1530,27 +1537,28 @@ at X, which moves its output by 24.1 mV through beta).
      - Bit 6 margin
    * - Transistors, nothing placed
      - 52
-     - -1.253 mV
-     - -24.118 mV
-   * - Transistors, -24.09 fC placed
+     - -0.732 mV
+     - -23.599 mV
+   * - Transistors, -23.58 fC placed
      - 64
-     - -1.100 mV
-     - +0.036 mV
+     - -1.119 mV
+     - +0.040 mV
    * - Model, nothing placed
-     - 51
-     - +0.771 mV
-     -
+     - 52
+     - -0.711 mV
+     - -
    * - Model, the same offset placed
-     - 63
-     - +0.905 mV
-     - -0.036 mV
+     - 64
+     - -1.089 mV
+     - +0.006 mV
 
-The margin is the calibration-mode output at code 64 less VCM and the trip point, so the
-transistors keep bit 6 and end at 64, and the model clears it and ends at 63. Both land within
-0.04 mV of the threshold, far inside the 0.53 mV rms of a vote at tt, so with noisy votes either
-outcome is about as likely as the other. The transistor and model results differ by one step (2.0 mV), which is what a null
-on a threshold gives, and both end within 2 mV. The transistors took 16 calibration clocks. The
-model's 200 seeded noisy calibrations at the same offset all ended within 1.10 mV (rms 1.00 mV) in
-at most 17 clocks (``doc/threshold_check.txt``, channel with the core extracted and every other
-block schematic, from ``make threshold-check`` at b8c9866). Only bit 6 at tt was run; the lower
-bits' thresholds and the other corners were not.
+The margin is the calibration-mode output at code 64 less VCM and the trip point, so a positive
+margin keeps bit 6. Both the transistors and the model keep it and end at code 64, 0.03 mV apart,
+and both land within 0.04 mV of the threshold, far inside the 0.34 mV rms of a vote at tt, so with
+noisy votes either outcome is about as likely as the other. The transistors took 16 calibration
+clocks. The model's 200 seeded noisy calibrations at the same offset all ended within 1.09 mV (rms
+1.00 mV) in at most 17 clocks (``doc/threshold_check.txt``, channel with the core extracted and
+every other block schematic, from ``make threshold-check`` at 8fea92a, with the quieter
+detector). With the earlier detector (at b8c9866) the two ended one code apart (64 and 63, 2.0 mV),
+which a null on a threshold allows, both within 2 mV. Only bit 6 at tt was run; the lower bits'
+thresholds and the other corners were not.

@@ -296,7 +296,7 @@ that covers it.
        NMOS threshold, so it scales with the ramps and halves at 2 MS/s.
      - Row ``blanking`` at slow and the timing bench at every corner (33.2, 41.0 and 26.4 ns),
        row ``blanking_margin`` (20.0, 14.1 and 18.0 ns), the core bench at the nine corners of
-       ``make crossed`` with row ``crossed_blanking_margin`` (at least 7.1 ns), and the stretch
+       ``make crossed`` with row ``crossed_blanking_margin`` (at least 6.9 ns), and the stretch
        rows ``inl_2ms`` and ``offset_2ms``, which printed 0.24 and 0.73 mV in the work-tree
        sign-off run of 73d1cf1 (design log, "Ramp controller on transistors" and "Blanking at the
        crossed corners").
@@ -367,8 +367,8 @@ that covers it.
        named in the cell, so the time follows the ramp over the cap corners and Vt rather than
        VDD. A gate-oxide capacitor hid the +200 fF crossing at ss with low R and C.
      - Timing and core benches at the nine corners (``make crossed``, design log "Blanking at the
-       crossed corners"): 26.3 to 41.0 ns, with at least 7.1 ns before the earliest crossing and
+       crossed corners"): 26.3 to 41.0 ns, with at least 6.9 ns before the earliest crossing and
        no DET rise inside any preset or blanking window. 35 ns and the 5 ns margin cannot hold
-       together at ss with low R and C, whose earliest crossing comes at 39.3 ns, so
+       together at ss with low R and C, whose earliest crossing comes at 39.1 ns, so
        ``crossed_blanking`` stays pending as out of reach after three timers. Ten mismatch samples
        spread the blanking by 1.3 ns (sigma, before the MIM).

@@ -67,47 +67,53 @@ full-scale outputs. It also runs 200 seeded calibrations with the noise on. The 
 
 ## Results
 
-The figures come from the work-tree sign-off run of commit 73d1cf1 (clocking blocks in static
-CMOS), which ran `signoff run signoff/core.toml` and `signoff run signoff/gonda.toml` on 8 cores,
-except where the source says otherwise. The next commit moved the blanking timer's capacitor to a
-MIM (design log), which the rows below do not include: in the channel runs of that tree the
-offset after calibration read 1.25, 0.06 and 0.63 mV and the full-scale error 2.10, 0.70 and
-1.06 mV at tt, slow and fast. The datasheet gives each row at every corner. Every deck that
-instantiates `core` simulates its Magic extraction (capacitance only) with the other blocks as
-schematics with junction areas and estimated wire loads. signoff's table labels the rows of a
-models configuration "schematic" even then, so the source column below says which. Corners: tt
-(tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+The figures come from the work-tree sign-off run of commit 6750c7a (quieter detector, noisy
+calibrations across the trim range), which ran `signoff run signoff/core.toml` and `signoff run
+signoff/gonda.toml` on 8 cores, except where the source says otherwise. The datasheet gives each
+row at every corner. Every deck that instantiates `core` simulates its Magic extraction
+(capacitance only) with the other blocks as schematics with junction areas and estimated wire
+loads. signoff's table labels the rows of a models configuration "schematic" even then, so the
+source column below says which. Corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, -20 C, high R and
+C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| full-scale error, whole channel (function) | <= 10 mV | 2.12 mV | 0.69 mV | 1.08 mV | core extracted, bench `channel` |
-| gain error, 17 points | <= 1.5 % | 0.15 % | 0.097 % | 0.17 % | core extracted, bench `sweep` |
-| INL, 17 points | <= 1.5 mV | 0.26 mV | 0.23 mV | 0.47 mV | core extracted, bench `sweep` |
-| alternating full scale against the line | <= 1.5 mV | 0.28 mV | 0.14 mV | 0.56 mV | core extracted, bench `sweep` |
-| offset after calibration | <= 2 mV | 1.25 mV | 0.06 mV | 0.63 mV | core extracted, bench `channel` |
-| offset before calibration, reset code, calibration mode (printed only) | none | 24.3 mV | 23.2 mV | 26.5 mV | core extracted, bench `channel` |
-| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.20 mV | | core extracted, bench `channel` |
+| full-scale error, whole channel (function) | <= 10 mV | 1.28 mV | 0.49 mV | 0.44 mV | core extracted, bench `channel` |
+| gain error, 17 points at code 64 | <= 1.5 % | 0.095 % | 0.061 % | 0.096 % | core extracted, bench `sweep` |
+| INL, 17 points at code 64 | <= 1.5 mV | 0.18 mV | 0.19 mV | 0.40 mV | core extracted, bench `sweep` |
+| alternating full scale against the line | <= 1.5 mV | 0.20 mV | 0.074 mV | 0.48 mV | core extracted, bench `sweep` |
+| offset after calibration | <= 2 mV | 0.73 mV | 0.46 mV | 0.027 mV | core extracted, bench `channel` |
+| offset before calibration, reset code, calibration mode (printed only) | none | 23.8 mV | 22.7 mV | 25.8 mV | core extracted, bench `channel` |
+| offset before calibration, reset code, normal mode (printed only) | none | -24.9 mV | -23.8 mV | -26.6 mV | core extracted, `signoff/core.toml`, bench `core` |
+| mismatch, 20 samples at slow, worst | <= 3 mV | | 1.19 mV | | core extracted, bench `channel` |
 | calibration time | <= 40 clocks | 16 | 16 | 16 | core extracted with RTL, bench `channel` |
 | calibration time, one vote a clock (project row) | <= 18 clocks | 16 | 16 | 16 | core extracted with RTL, bench `channel` |
 | last trim change before PH1 falls (project row) | >= 120 ns | 448 ns | 429 ns | 456 ns | core extracted with RTL, bench `channel` |
-| first conversion after DONE against a later one (project row) | <= 0.1 mV | 0.038 mV | 0.050 mV | 0.033 mV | core extracted with RTL, bench `channel` |
-| output noise (estimate from .noise) | <= 700 uV rms | 491 uV | 238 uV | 436 uV | core extracted, bench `noise` |
-| supply current | <= 500 uA | 228 uA | | | core extracted, bench `channel` |
+| first conversion after DONE against a later one (project row) | <= 0.1 mV | 0.041 mV | 0.065 mV | 0.044 mV | core extracted with RTL, bench `channel` |
+| output noise (estimate from .noise) | <= 700 uV rms | 284 uV | 218 uV | 383 uV | core extracted, bench `noise` |
+| supply current, VDD only | <= 500 uA | 267 uA | | | core extracted, bench `channel` |
+| current drawn from VEXH, VEXL, VTRH, VTRL and VCM (printed only) | | 4.02, -4.02, 0.13, -0.13, -0.03 uA | 4.02, -4.02, 0.16, -0.17, -0.03 uA | 4.02, -4.02, 0.11, -0.11, -0.03 uA | core extracted, bench `channel` |
 | comparator offset sigma, 30 samples | <= 0.6 mV | 0.19 mV | 0.14 mV | 0.32 mV | schematic, bench `comp` |
-| detector delay at the fine crossing (project rows) | <= 12 ns tt, <= 20 ns | 14.3 ns, missed | 15.6 ns | 13.8 ns | core extracted, bench `zcd` |
-| core gain error, three conversions | <= 1.5 % | 0.35 % | 0.15 % | 0.43 % | core extracted, `signoff/core.toml`, bench `core` |
+| detector delay at the fine crossing (project rows) | <= 12 ns tt, <= 20 ns | 14.0 ns, missed | 15.3 ns | 13.6 ns | core extracted, bench `zcd` |
+| core gain error, three conversions | <= 1.5 % | 0.068 % | 0.073 % | 0.037 % | core extracted, `signoff/core.toml`, bench `core` |
 | core DRC (Magic, KLayout) and LVS | clean | clean | | | layout, `signoff/core.toml` |
-| model agreement, calibrated full scale | <= 1 mV | 0.050 mV | 0.040 mV | 0.12 mV | model against the transistors (core extracted) at the model's code, bench `model` |
-| INL, 1001 points (printed only) | | 0.24 mV | 0.20 mV | 0.18 mV | model, `make model-records` |
-| SNDR, full-scale sine, 4096 conversions (printed only) | | 54.9 dB | 59.5 dB | 57.0 dB | model with noise, `make model-records` |
-| worst offset after a noisy calibration, 1000 seeds (printed only) | | -1.26 mV | 0.02 mV | 1.12 mV | model with noise, `make model-records` |
+| model agreement, calibrated full scale | <= 1 mV | 0.050 mV | 0.033 mV | 0.097 mV | model against the transistors (core extracted) at the model's code, bench `model` |
+| INL, 1001 points (printed only) | | 0.18 mV | 0.17 mV | 0.17 mV | model, `make model-records` |
+| SNDR, full-scale sine, 4096 conversions (printed only) | | 59.4 dB | 60.3 dB | 58.2 dB | model with noise, `make model-records` |
+| worst offset after a noisy calibration, 1000 seeds (printed only) | | 1.29 mV | -1.67 mV | -1.80 mV | model with noise, `make model-records` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL, bench `logic` |
-| worst noisy calibration residual, 200 seeds (project row) | <= 1.4 mV | 1.18 mV | 0.05 mV | 1.22 mV | model with each corner's parameters, bench `model` |
-| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.26 mV | 0.02 mV | 1.12 mV | model with each corner's parameters, bench `model` |
+| worst noisy calibration residual, 200 seeds at the corner's own offset (project row) | <= 1.4 mV | 1.38 mV | 1.61 mV, missed | 1.66 mV, missed | model with each corner's parameters, bench `model` |
+| worst offset after noisy calibration, 200 seeds (project row) | <= 2 mV | 1.29 mV | 1.67 mV | 1.80 mV | model with each corner's parameters, bench `model` |
+| worst offset after noisy calibration, 17,018 across the trim range (project row) | <= 2 mV | 1.69 mV | 1.84 mV | 1.80 mV | model with each corner's parameters, bench `model` |
+| share of those over 1 mV (printed only) | | 9.9 % | 13.5 % | 9.4 % | model with each corner's parameters, bench `model` |
 | sampling-switch device voltage margin (project row) | >= 0 V | -0.12 V, missed | -0.13 V, missed | -0.04 V, missed | schematic, bench `ssw` |
 | flow violations, slack slow and fast | 0, >= 0, >= 0 | 0, 0.59 ns, 0.12 ns | | | OpenROAD on sky130hd, bench `flow` |
-| INL at 2 MS/s (stretch) | <= 1.5 mV | 0.24 mV | | | core extracted, bench `sweep_2ms` |
-| offset at 2 MS/s (stretch) | <= 2 mV | 0.73 mV | | | core extracted, bench `channel_2ms` |
+| INL at 2 MS/s (stretch) | <= 1.5 mV | 0.16 mV | | | core extracted, bench `sweep_2ms` |
+| offset at 2 MS/s (stretch) | <= 2 mV | 0.27 mV | | | core extracted, bench `channel_2ms` |
+
+The supply current is what VDD delivers over the converting clocks after calibration, bench
+current IBIAS included. The bench levels' currents are averages over the same clocks, and the
+excitation levels charge the sensor's 2 pF sides once a clock.
 
 The block budgets (detector delay, noise and headroom, switch error and device voltages, clock
 phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff/gonda.toml` too.
@@ -115,8 +121,10 @@ phases, blanking and its margin, S outside PH2, ramp times) are rows of `signoff
 (`make model-records`: a 1001-point sweep, a 4096-point spectrum and 1000 seeded calibrations at
 each corner) are in `doc/model_records.txt`, and the 17-point transistor sweep of every corner
 point by point in `doc/sweep_corners.txt`. Both were generated from the model and sweep runs of
-the same run. The crossed corners (`make crossed`, `doc/crossed_corners.txt`) were rerun on commit
-1f8b9d6. The split of the calibrated offset into its terms (`make offset-split`,
+the same run. The crossed corners (`make crossed`, `doc/crossed_corners.txt`) were rerun at
+commit 49aa122, and the offset over temperature (`make offset-drift`, `doc/offset_drift.txt`) and
+the calibration with its null on bit 6's threshold (`make threshold-check`,
+`doc/threshold_check.txt`) at 8fea92a, all on the same circuits as the sign-off run. The split of the calibrated offset into its terms (`make offset-split`,
 `doc/offset_split.txt`) comes from an earlier design and has not been rerun since the bias
 reference changed. Every configuration runs gear at reltol = 5e-5 with device bypass, which holds
 the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every corner,
@@ -150,6 +158,8 @@ installs; every command below that runs Python calls it first.
 | `make signoff` | the whole sign-off run of both configurations, as CI does it; about 30 minutes on 8 cores |
 | `make crossed` | the block benches at the crossed corners, into `doc/crossed_corners.txt` |
 | `make offset-split` | the terms of the calibrated offset of the last sign-off run, into `doc/offset_split.txt` |
+| `make offset-drift` | calibrates at 27 C and converts at that code at -20 and 85 C at tt, ss and ff, into `doc/offset_drift.txt`; `JOBS` sets the cores |
+| `make threshold-check` | calibrates the tt channel with its null placed on bit 6's threshold, against the model, into `doc/threshold_check.txt` |
 | `make model` | the model bench at every corner: block runs, the model's calibration and the transistors at its code; about 5 minutes on 3 cores |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN`, named by `RUN_NAME`) and the model on its parameters; 10 seconds |
 | `make model-records` | long records on the model (1001-point sweep, 4096-point spectrum, 1000 seeded calibrations) at each corner's parameters, into `doc/model_records.txt` |

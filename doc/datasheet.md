@@ -83,9 +83,9 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 
 ## Performance
 
-Every figure below comes from the work-tree sign-off run of commit 73d1cf1 (signoff run of signoff/core.toml and signoff/gonda.toml on 8 cores), which ran `signoff run` on `signoff/gonda.toml` and
+Every figure below comes from the work-tree sign-off run of commit 6750c7a, which ran `signoff run` on `signoff/gonda.toml` and
 `signoff/core.toml`, and from the real-number model driven by the parameters that the model
-bench printed in the same run. These source files have changed since that run, so its figures may not hold for them: `cells/rampctl.spice`, `tests/faults/short_blanking.patch`.
+bench printed in the same run. Every source file that the run read is unchanged since.
 
 The source column says where a figure comes from and names its bench:
 - extracted: the deck simulates the drawn core's Magic extraction (capacitance only), with the
@@ -103,35 +103,36 @@ there.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| full-scale error of the whole channel, typical (mV) | <= 10 | 2.12 |  |  | extracted (channel) | met |
-| full-scale error of the whole channel (mV) | <= 10 | 2.12 | 0.687 | 1.08 | extracted (channel) | met |
-| offset after calibration, 20 mismatch samples at slow, worst (mV) | <= 3 |  | 1.20 (worst of 20) |  | extracted (channel) | met |
-| offset after calibration at 2 MS/s (mV) | <= 2 | 0.727 |  |  | extracted (channel_2ms) | met, stretch |
-| gain error against the capacitor ratio, 17 points (%) | <= 1.5 | 0.152 | 0.0972 | 0.170 | extracted (sweep) | met |
-| INL, 17 points (mV) | <= 1.5 | 0.260 | 0.228 | 0.468 | extracted (sweep) | met |
-| INL at 2 MS/s (mV) | <= 1.5 | 0.242 |  |  | extracted (sweep_2ms) | met, stretch |
-| model against transistors, calibrated full scale (mV) | <= 1 | 0.0502 | 0.0395 | 0.118 | model against extracted (model) | met |
-| offset after calibration (mV) | <= 2 | 1.25 | 0.0568 | 0.630 | extracted (channel) | met |
-| offset before calibration, reset code, calibration mode (mV) | printed | 24.3 | 23.2 | 26.5 | extracted (channel) | printed |
+| full-scale error of the whole channel, typical (mV) | <= 10 | 1.28 |  |  | extracted (channel) | met |
+| full-scale error of the whole channel (mV) | <= 10 | 1.28 | 0.486 | 0.436 | extracted (channel) | met |
+| offset after calibration, 20 mismatch samples at slow, worst (mV) | <= 3 |  | 1.19 (worst of 20) |  | extracted (channel) | met |
+| offset after calibration at 2 MS/s (mV) | <= 2 | 0.268 |  |  | extracted (channel_2ms) | met, stretch |
+| gain error against the capacitor ratio, 17 points at code 64 (%) | <= 1.5 | 0.0946 | 0.0612 | 0.0963 | extracted (sweep) | met |
+| INL, 17 points at code 64 (mV) | <= 1.5 | 0.182 | 0.193 | 0.397 | extracted (sweep) | met |
+| INL at 2 MS/s (mV) | <= 1.5 | 0.157 |  |  | extracted (sweep_2ms) | met, stretch |
+| model against transistors, calibrated full scale (mV) | <= 1 | 0.0502 | 0.0333 | 0.0965 | model against extracted (model) | met |
+| offset after calibration (mV) | <= 2 | 0.732 | 0.457 | 0.0269 | extracted (channel) | met |
+| offset before calibration, reset code, calibration mode (mV) | printed | 23.8 | 22.7 | 25.8 | extracted (channel) | printed |
 | calibration time from reset release (clocks) | <= 40 | 16 | 16 | 16 | extracted (channel) | met |
-| output noise (estimate from .noise) (uV rms) | <= 700 | 491 | 238 | 436 | extracted (noise) | met |
-| supply current, 1.8 V, 27 C (uA) | <= 500 | 228 |  |  | extracted (channel) | met |
+| output noise (estimate from .noise) (uV rms) | <= 700 | 284 | 218 | 383 | extracted (noise) | met |
+| supply current, 1.8 V, 27 C (uA) | <= 500 | 267 |  |  | extracted (channel) | met |
 | comparator offset sigma, 30 samples (mV) | <= 0.6 | 0.189 (sigma of 30) |  |  | schematic (comp) | met |
 | failures of the logic's self-checking bench (failures) | <= 0 | 0 |  |  | model (logic) | met |
 | unknown outputs after reset (Icarus) (outputs) | <= 0 | 0 |  |  | model (logic) | met |
 | routing and DRC violations of the logic's flow (violations) | <= 0 | 0 |  |  | extracted (flow) | met |
 | worst slack at the slow corner, 5 % derate (ns) | >= 0 | 0.588 |  |  | extracted (flow) | met |
 | worst slack at the fast corner, 5 % derate (ns) | >= 0 | 0.120 |  |  | extracted (flow) | met |
-| gain error of the drawn core, three conversions (%) | <= 1.5 | 0.125 | 0.117 | 0.104 | extracted (core) | met |
+| gain error of the drawn core, three conversions (%) | <= 1.5 | 0.0680 | 0.0725 | 0.0371 | extracted (core) | met |
+| offset before calibration, reset code, normal mode (mV) | printed | -24.9 | -23.8 | -26.6 | extracted (core) | printed |
 
 ### Block budgets and project rows
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| detector delay at the fine crossing, 0.25 mV/ns on X, core extracted (ns) | <= 12 | 14.3 |  |  | extracted (zcd) | missed |
-| detector delay at the fine crossing, 0.25 mV/ns on X, core extracted (ns) | <= 20 | 14.3 | 15.6 | 13.8 | extracted (zcd) | met |
-| detector input noise, an estimate from .noise (uV rms) | <= 70 | 47.5 | 36.1 | 64.1 | schematic (zcd_noise) | met |
-| detector supply current, core extracted (uA) | <= 250 | 158 | 154 | 162 | extracted (zcd) | met |
+| detector delay at the fine crossing, 0.25 mV/ns on X, core extracted (ns) | <= 12 | 14.0 |  |  | extracted (zcd) | missed |
+| detector delay at the fine crossing, 0.25 mV/ns on X, core extracted (ns) | <= 20 | 14.0 | 15.3 | 13.6 | extracted (zcd) | met |
+| detector input noise, an estimate from .noise (uV rms) | <= 70 | 41.1 | 30.9 | 56.3 | schematic (zcd_noise) | met |
+| detector supply current, core extracted (uA) | <= 250 | 196 | 192 | 201 | extracted (zcd) | met |
 | smallest VDS - VDSAT over the detector's tails (V) | >= 0.1 | 0.163 | 0.123 | 0.206 | schematic (zcd_op) | met |
 | smallest VDS - VDSAT over the detector's input pairs (V) | >= 0 | 0.312 | 0.186 | 0.362 | schematic (zcd_op) | met |
 | corner supply less the largest |Vgs|, |Vgd| or |Vds| of any sampling-switch device over the run (V) | >= 0 | -0.115 | -0.126 | -0.0393 | schematic (ssw) | missed |
@@ -143,23 +144,24 @@ there.
 | STROBE after PH1 rises (ns) | >= 20 | 26.1 | 35.7 | 22.7 | schematic (timing) | met |
 | STROBE after PH1 rises (ns) | <= 40 | 26.1 | 35.7 | 22.7 | schematic (timing) | met |
 | preset pulse (ns) | <= 30 | 12.1 | 12.5 | 11.3 | schematic (timing) | met |
-| blanking time from the start of E1 (ns) | >= 35 |  | 44.8 |  | schematic (timing) | met |
+| blanking time from the start of E1 (ns) | >= 35 |  | 41.0 |  | schematic (timing) | met |
 | DET fall to S open (ns) | <= 3 | 0.574 | 0.868 | 0.374 | schematic (timing) | met |
-| highest level of S between the fall of PH2 and its next rise (mV) | <= 100 | 8.77 | 7.22 | 7.70 | schematic (timing) | met |
+| highest level of S between the fall of PH2 and its next rise (mV) | <= 100 | 8.78 | 7.22 | 7.63 | schematic (timing) | met |
 | E1 ends this long after the real coarse DET rise (ns) | <= 3 | 0.687 | 1.15 | 0.450 | schematic (timing) | met |
-| end of the blanking time before the end of E1, earliest conversion (+200 fF) (ns) | >= 5 | 11.3 | 10.3 | 6.74 | extracted (channel) | met |
-| alternating -200 and +200 fF conversions against the sweep's fitted line (mV) | <= 1.5 | 0.281 | 0.137 | 0.557 | extracted (sweep) | met |
+| end of the blanking time before the end of E1, earliest conversion (+200 fF) (ns) | >= 5 | 19.7 | 13.9 | 17.7 | extracted (channel) | met |
+| alternating -200 and +200 fF conversions against the sweep's fitted line (mV) | <= 1.5 | 0.197 | 0.0740 | 0.477 | extracted (sweep) | met |
 | sigma of the calibration comparator's offset at the other two corners (mV) | <= 0.6 |  | 0.144 (sigma of 30) | 0.316 (sigma of 30) | schematic (comp) | met |
 | a DET rise inside the blanking time does not end E1 (flag) | >= 1 | 1 | 1 | 1 | schematic (timing) | met |
-| PH2 time left after S opens, worst conversion (ns) | >= 100 | 238 | 221 | 253 | extracted (channel) | met |
+| PH2 time left after S opens, worst conversion (ns) | >= 100 | 240 | 224 | 256 | extracted (channel) | met |
 | coarse ramp, worst conversion (ns) | <= 190 | 134 | 140 | 124 | extracted (channel) | met |
-| fine ramp, worst conversion (ns) | <= 150 | 104 | 110 | 107 | extracted (channel) | met |
+| fine ramp, worst conversion (ns) | <= 150 | 102 | 107 | 100 | extracted (channel) | met |
 | clock cycles from reset release to DONE, one vote a clock (clocks) | <= 18 | 16 | 16 | 16 | extracted (channel) | met |
 | last change of a trim line or CALM before the fall of PH1, over the search (ns) | >= 120 | 448 | 429 | 456 | extracted (channel) | met |
-| first conversion after DONE at 0 fF against a later one at 0 fF (mV) | <= 0.1 | 0.0384 | 0.0495 | 0.0333 | extracted (channel) | met |
-| worst calibrated residual over 200 seeds on the model, with each corner's vote noise (mV) | <= 1.4 | 1.18 | 0.0454 | 1.22 | model (model) | met |
-| worst offset after calibration over 200 seeds on the model, noisy votes, every term of the model (mV) | <= 2 | 1.26 | 0.0189 | 1.12 | model (model) | met |
-| longest of 200 seeded calibrations on the model with noisy votes (clocks) | <= 40 | 18 | 16 | 17 | model (model) | met |
+| first conversion after DONE at 0 fF against a later one at 0 fF (mV) | <= 0.1 | 0.0412 | 0.0645 | 0.0441 | extracted (channel) | met |
+| worst calibrated residual over 200 seeds on the model, with each corner's vote noise (mV) | <= 1.4 | 1.38 | 1.61 | 1.66 | model (model) | missed |
+| worst offset after calibration over 200 seeds on the model, noisy votes, every term of the model (mV) | <= 2 | 1.29 | 1.67 | 1.80 | model (model) | met |
+| worst offset after calibration over 17,018 seeded calibrations on the model, with an offset at X placed at 254 positions across the trim range, noisy votes, every term of the model (mV) | <= 2 | 1.69 | 1.84 | 1.80 | model (model) | met |
+| longest of 200 seeded calibrations on the model with noisy votes (clocks) | <= 40 | 17 | 17 | 17 | model (model) | met |
 
 ### Long records on the model
 
@@ -169,18 +171,37 @@ noisy calibrations use seeds 1 to 1000, each judged on the noiseless output at i
 
 | figure (model) | tt | slow | fast |
 |---|---|---|---|
-| gain error against the capacitor ratio, 1001 points (%) | 0.113 | 0.0979 | 0.112 |
-| INL, 1001 points (mV) | 0.235 | 0.199 | 0.181 |
-| SNDR, full-scale sine, 4096 conversions (dB) | 54.9 | 59.5 | 57.0 |
-| SFDR (dB) | 67.0 | 67.4 | 70.5 |
-| noise and distortion (uV rms) | 513 | 267 | 453 |
-| offset after calibration, noise off (mV) | 0.733 | 0.0190 | -0.671 |
+| gain error against the capacitor ratio, 1001 points (%) | 0.0634 | 0.0637 | 0.0477 |
+| INL, 1001 points (mV) | 0.183 | 0.174 | 0.166 |
+| SNDR, full-scale sine, 4096 conversions (dB) | 59.4 | 60.3 | 58.2 |
+| SFDR (dB) | 69.1 | 68.6 | 71.3 |
+| noise and distortion (uV rms) | 305 | 243 | 397 |
+| offset after calibration, noise off (mV) | -0.711 | 0.559 | -0.0204 |
 | calibration clocks, noise off | 16 | 16 | 16 |
-| offset after a noisy calibration, mean of 1000 seeds (mV) | 0.129 | 0.0190 | -0.383 |
-| the same, sigma (mV) | 0.916 | 0 | 0.658 |
-| the same, worst (mV) | -1.26 | 0.0190 | 1.12 |
+| offset after a noisy calibration, mean of 1000 seeds (mV) | -0.611 | 0.539 | -0.0347 |
+| the same, sigma (mV) | 0.436 | 0.210 | 0.159 |
+| the same, worst (mV) | 1.29 | -1.67 | -1.80 |
 | the same, calibrations over 2 mV | 0 | 0 | 0 |
-| the same, longest calibration (clocks) | 18 | 17 | 18 |
+| the same, longest calibration (clocks) | 17 | 17 | 18 |
+
+### Offset over temperature
+
+The channel calibrates once at start-up. These figures come from `make offset-drift` at commit
+8fea92a, on the same circuits as the run above, and are typed in from `doc/offset_drift.txt`. The
+channel calibrates at 27 C and 1.8 V at each process corner (the ss and ff corners carry the R and
+C of slow and fast), and the `fixed_code` deck then converts zero input at that code from -20 to
+85 C. Both decks have the core extracted.
+
+| process | code | offset at 27 C | at -20 C | at 85 C | drift |
+|---|---|---|---|---|---|
+| tt | 52 | -0.73 mV | -0.11 mV | -1.59 mV | -14.1 uV/K |
+| ss | 53 | -0.09 mV | 0.41 mV | -0.79 mV | -11.5 uV/K |
+| ff | 50 | -0.39 mV | 0.23 mV | -1.21 mV | -13.7 uV/K |
+
+The drift comes mostly from the detector's delay, which grows with temperature and lengthens the
+fine overshoot. The worst noiseless calibration across the trim range leaves 1.09 mV at tt (model
+bench), so the code holds 2 mV over about 65 K of change from the calibration temperature. A system
+that sees wider swings should recalibrate.
 
 ## Curves
 
@@ -206,7 +227,9 @@ the kit's KLayout deck and netgen LVS in `signoff/core.toml`.
 
 The rows that are not met and the parts not built yet, as `signoff/pending` lists them:
 
-- `gonda:spec:zcd_delay_tt`: read on the drawn core with the product's bias, the detector takes 14.3 ns at tt for the fine crossing against 12 ns (15.6 ns at slow against 20); the schematic detector took 10.6 ns on its own bench, and the extracted wiring of its stage outputs adds the rest (design log)
+- `gonda:spec:zcd_delay_tt`: read on the drawn core with the product's bias, the detector takes 14.05 ns at tt for the fine crossing against 12 ns (15.3 ns at slow against 20); the schematic detector takes 10.5 ns on its own bench, and the extracted wiring of its stage outputs adds the rest (design log)
 - `gonda:spec:ssw_stress`: a 1.8 V device of the sampling switch exceeds the corner's supply by 0.13 V at slow, 0.12 V at tt and 0.04 V at fast (schematic ssw bench), for a few hundred ps at the S edges; five circuit changes are recorded in the design log
-- `crossed_blanking`: the MIM blanking follows the coarse ramp, so it falls under the 35 ns of the slow corner's blanking row at six of the nine corners (26.3 ns at ff, 1.6 V, 85 C, low R and C; timing bench, make crossed); every corner's core bench converts correctly and the false DET rise of the timing bench is ignored, but the preset's own false crossing has not been timed at those corners (design log)
+- `gonda:spec:vote_noise`: the worst calibrated residual over 200 seeds at each corner's own offset is 1.61 mV at slow and 1.66 mV at fast against 1.4 (1.38 mV at tt; model bench, core extracted); the quieter detector cut the vote noise to 0.34, 0.29 and 0.44 mV and the worst over 17,018 calibrations across the trim range to 1.69, 1.84 and 1.80 mV, but it moved each corner's noise-free null, at slow to 0.56 mV from a decision threshold and at fast to 0.02 mV from its code, so one wrong majority in the 200 seeds leaves the search a code away (design log, E3)
+- `crossed_blanking`: out of reach by analysis and three recorded attempts: at ss, 1.6 V, -20 C, low R and C the +200 fF crossing after a -200 fF conversion comes 39.1 ns after E1 starts (core bench at code 64), so 35 ns of blanking would leave 4.1 ns against the 5 ns of the margin row; a fixed RC gave 24.4 ns there, a gate-oxide timer (36.9 to 45.4 ns) hid that crossing, and the MIM timer gives 26.3 to 41.0 ns (best figure 26.3 ns at ff, 1.6 V, 85 C, timing bench) with at least 6.9 ns of margin and no DET rise inside any preset or blanking window at the nine corners (make crossed, design log)
 - `crossed_ssw_inl`: at ss, 1.98 V and -20 C the sampling switch's held error bends by 0.54 mV against the 0.5 mV of the ssw_inl row (make crossed)
+- `ci_time`: the landed CI run of 3a25809 took 40.1 min, and its clean-clone .ci/run here 32.7 min and 199 core-minutes on 8 cores, against 30 (at most 40) minutes and 200 core-minutes

@@ -114,6 +114,25 @@ noisy calibrations use seeds 1 to 1000, each judged on the noiseless output at i
 
 {{model}}
 
+### Offset over temperature
+
+The channel calibrates once at start-up. These figures come from `make offset-drift` at commit
+8fea92a, on the same circuits as the run above, and are typed in from `doc/offset_drift.txt`. The
+channel calibrates at 27 C and 1.8 V at each process corner (the ss and ff corners carry the R and
+C of slow and fast), and the `fixed_code` deck then converts zero input at that code from -20 to
+85 C. Both decks have the core extracted.
+
+| process | code | offset at 27 C | at -20 C | at 85 C | drift |
+|---|---|---|---|---|---|
+| tt | 52 | -0.73 mV | -0.11 mV | -1.59 mV | -14.1 uV/K |
+| ss | 53 | -0.09 mV | 0.41 mV | -0.79 mV | -11.5 uV/K |
+| ff | 50 | -0.39 mV | 0.23 mV | -1.21 mV | -13.7 uV/K |
+
+The drift comes mostly from the detector's delay, which grows with temperature and lengthens the
+fine overshoot. The worst noiseless calibration across the trim range leaves 1.09 mV at tt (model
+bench), so the code holds 2 mV over about 65 K of change from the calibration temperature. A system
+that sees wider swings should recalibrate.
+
 ## Curves
 
 ![Transfer curve and INL]({{transfer_png}})
