@@ -1,14 +1,13 @@
 """Carry the code calibrated at 27 C to both ends of the temperature range, in doc/offset_drift.txt."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools.offset_split import channel_result, figures  # noqa: E402
+from tools.offset_split import channel_result, figures, simulate  # noqa: E402
 
 CONFIG = "signoff/studies/studies.toml"
 CORNERS = ["tt", "ss_1v8", "ff_1v8"]
@@ -21,17 +20,6 @@ TEMPERATURES = [COLD, CALIBRATION_TEMP, HOT]
 # the channel's own calibrated offset at 27 C.
 REPRODUCTION_LIMIT_MV = 0.2
 OFFSET_LIMIT_MV = 2.0
-
-
-def simulate(benches, corners, settings, out, jobs):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(jobs), "--out", str(out)]
-    for name, values in settings.items():
-        command += ["--at", f"{name}={values}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    return result.stdout
 
 
 def held_by_temperature(text, code):

@@ -24,8 +24,12 @@ def channel_result(run_folder, corner):
     return code, offset_mv
 
 
-def simulate(bench, corner, settings, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+def simulate(benches, corners, settings, out, jobs=1, config=CONFIG):
+    """signoff sim of the benches at the corners (a name or a list of each); returns its output."""
+    benches = [benches] if isinstance(benches, str) else list(benches)
+    corners = corners if isinstance(corners, str) else ",".join(corners)
+    command = ["signoff", "sim", str(config), *benches, "--corner", corners, "--samples", "0",
+               "-j", str(jobs), "--out", str(out)]
     for name, values in settings.items():
         command += ["--at", f"{name}={values}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure.channel import measure  # noqa: E402
 from measure.spicelog import LogError, SpiceLog  # noqa: E402
 from model.bench import BenchError, run_model  # noqa: E402
+from tools.offset_split import simulate  # noqa: E402
 
 CONFIG = "signoff/studies/studies.toml"
 CORNER = "tt"
@@ -50,16 +51,6 @@ def placed_deck(text, root):
 def placed_config(deck):
     return (f'include = "{CONFIG}"\n\n[[bench]]\nname = "channel_placed"\ndeck = "{deck}"\n'
             'post = "python3 -m measure.channel"\nminutes = 60\n')
-
-
-def simulate(benches, settings, out, jobs, config=CONFIG):
-    command = ["signoff", "sim", str(config), *benches, "--corner", CORNER, "--samples", "0", "-j", str(jobs),
-               "--out", str(out)]
-    for name, value in settings.items():
-        command += ["--at", f"{name}={value}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
 
 
 def model_parameters(text):
@@ -150,7 +141,7 @@ def main(argv=None):
 
     # CHANNEL AND MODEL AS THEY ARE
     reference_run = args.scratch / "reference"
-    simulate(["channel", "model"], {}, reference_run, args.jobs)
+    simulate(["channel", "model"], CORNER, {}, reference_run, args.jobs)
     reference = channel_figures(run_log(reference_run, "channel"))
     model_log = run_log(reference_run, "model", "command.log").read_text()
     params = model_parameters(model_log)
@@ -167,7 +158,7 @@ def main(argv=None):
     config = args.scratch / "placed.toml"
     config.write_text(placed_config(deck))
     placed_run = args.scratch / "placed"
-    simulate(["channel_placed"], {"placed_fc": f"{charge:.4f}"}, placed_run, 1, config)
+    simulate(["channel_placed"], CORNER, {"placed_fc": f"{charge:.4f}"}, placed_run, 1, config)
     placed = channel_figures(run_log(placed_run, "channel_placed"))
     margin_mv = (placed["vh_trial"] - placed["vcm"] - trip) * 1e3
     placed_on_threshold, placed_line = placement(margin_mv)
