@@ -125,8 +125,9 @@ the same run. The crossed corners (`make crossed`, `doc/crossed_corners.txt`) we
 commit 49aa122, and the offset over temperature (`make offset-drift`, `doc/offset_drift.txt`) and
 the calibration with its null on bit 6's threshold (`make threshold-check`,
 `doc/threshold_check.txt`) at 8fea92a, all on the same circuits as the sign-off run. The split of the calibrated offset into its terms (`make offset-split`,
-`doc/offset_split.txt`) comes from an earlier design and has not been rerun since the bias
-reference changed. Every configuration runs gear at reltol = 5e-5 with device bypass, which holds
+`doc/offset_split.txt`) was rerun at commit a33d5c3 on the channel runs of the same sign-off run.
+Quantisation is the largest term at every corner, and the comparator's trip point (at most
+0.24 mV) the largest systematic one. Every configuration runs gear at reltol = 5e-5 with device bypass, which holds
 the core deck's outputs (core extracted) within 0.082 mV of a much tighter run at every corner,
 also with the channel and sweep decks' solver and step (`make settings-check`,
 `doc/settings_check.txt`).
@@ -170,10 +171,10 @@ installs; every command below that runs Python calls it first.
 
 The times of `make channel` and `make test` are from a fresh clone of commit 282faa0 with an empty
 HOME on an idle 8-core machine (the channel run took 8.5 minutes and the sweep 6.1 beside it),
-before the clocking blocks were rebuilt. The work-tree sign-off run of commit 73d1cf1 took 28
-minutes and 181 core-minutes of user time on 8 cores, with `make crossed` beside it for its first
-17 minutes. There the tt channel run took 5.3 minutes beside seven other simulations and 4.4
-minutes alone on one thread (`make profile`), and every run's time is in the design log.
+before the clocking blocks were rebuilt. The work-tree sign-off run of commit 6750c7a took 41
+minutes and 228 core-minutes of user time on 8 cores, with other simulations beside it for most of
+its length. Its tt channel deck took 4.4 minutes alone on one thread (`make profile`, 210,940
+Newton iterations).
 
 The design notes are in `doc/`: the review of the plan (`doc/design_review.rst`) and the design
 log (`doc/design_log.rst`).
