@@ -232,4 +232,4 @@ The rows that are not met and the parts not built yet, as `signoff/pending` list
 - `gonda:spec:vote_noise`: the worst calibrated residual over 200 seeds at each corner's own offset is 1.61 mV at slow and 1.66 mV at fast against 1.4 (1.38 mV at tt; model bench, core extracted); the quieter detector cut the vote noise to 0.34, 0.29 and 0.44 mV and the worst over 17,018 calibrations across the trim range to 1.69, 1.84 and 1.80 mV, but it moved each corner's noise-free null, at slow to 0.56 mV from a decision threshold and at fast to 0.02 mV from its code, so one wrong majority in the 200 seeds leaves the search a code away (design log, E3)
 - `crossed_blanking`: out of reach by analysis and three recorded attempts: at ss, 1.6 V, -20 C, low R and C the +200 fF crossing after a -200 fF conversion comes 39.1 ns after E1 starts (core bench at code 64), so 35 ns of blanking would leave 4.1 ns against the 5 ns of the margin row; a fixed RC gave 24.4 ns there, a gate-oxide timer (36.9 to 45.4 ns) hid that crossing, and the MIM timer gives 26.3 to 41.0 ns (best figure 26.3 ns at ff, 1.6 V, 85 C, timing bench) with at least 6.9 ns of margin and no DET rise inside any preset or blanking window at the nine corners (make crossed, design log)
 - `crossed_ssw_inl`: at ss, 1.98 V and -20 C the sampling switch's held error bends by 0.54 mV against the 0.5 mV of the ssw_inl row (make crossed)
-- `ci_time`: the landed CI run of 3a25809 took 40.1 min, and its clean-clone .ci/run here 32.7 min and 199 core-minutes on 8 cores, against 30 (at most 40) minutes and 200 core-minutes
+- `ci_time`: the landed CI run of 3a25809 took 40.1 min, and its clean-clone .ci/run here 32.7 min and 199 core-minutes on 8 cores; the work-tree sign-off run of 6750c7a, with the longer model bench and other simulations beside it, took 41 min and 228 core-minutes; against 30 (at most 40) minutes and 200 core-minutes
