@@ -8,6 +8,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from tools import threshold_check  # noqa: E402
+from tools.datasheet import DatasheetError  # noqa: E402
 
 
 # An output 24.1 mV below VCM less a 0.2 mV trip needs 24.1 mV more, so -24.1 fC on X at 1 pF.
@@ -60,7 +61,7 @@ def test_first_vote():
 
 
 def test_trace_without_votes_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(DatasheetError):
         threshold_check.first_vote("code 64 clocks 16 done 1 offset 0.0\nbench_complete = 1\n")
 
 

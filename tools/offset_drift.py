@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT))
 
 from tools.offset_split import channel_result, figures, simulate  # noqa: E402
 
-CONFIG = "signoff/studies/studies.toml"
 CORNERS = ["tt", "ss_1v8", "ff_1v8"]
 CALIBRATION_TEMP = 27.0
 COLD = -20.0

@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 from measure.channel import measure  # noqa: E402
 from measure.spicelog import LogError, SpiceLog  # noqa: E402
 from model.bench import BenchError, run_model  # noqa: E402
+from tools import model_records  # noqa: E402
+from tools.datasheet import DatasheetError, parse_trace  # noqa: E402
 from tools.offset_split import simulate  # noqa: E402
 
 CONFIG = "signoff/studies/studies.toml"
@@ -86,11 +88,10 @@ def model_offset_v(charge_fc, beta, cf_pf):
 
 
 def first_vote(text):
-    """Code and held output of the first vote in a traced model calibration."""
-    match = re.search(r"^vote 1 code (\d+) comp ([01]) vh (\S+)$", text, re.M)
-    if not match:
-        raise ValueError("the traced calibration has no first vote")
-    return int(match.group(1)), int(match.group(2)), float(match.group(3))
+    """Code, decision and held output of the first vote in a traced model calibration."""
+    votes, _ = parse_trace(text, CORNER)
+    _, code, comp, vh = votes[0]
+    return code, comp, vh
 
 
 def placement(margin_mv):
@@ -99,16 +100,6 @@ def placement(margin_mv):
         return True, f"Placement passed: the placed run's bit 6 margin is within {PLACEMENT_LIMIT_MV} mV."
     return False, (f"Placement FAILED: the placed run's bit 6 margin of {margin_mv:.3f} mV is beyond "
                    f"{PLACEMENT_LIMIT_MV} mV, so its null is not on the threshold.")
-
-
-def trace_model(params, folder):
-    args = [f"+{name}={value:.9g}" for name, value in params.items()]
-    done = subprocess.run(["vvp", "-n", "model.vvp", "+mode=trace", "+seed=0"] + args, cwd=folder,
-                          capture_output=True, text=True, timeout=600)
-    (folder / "trace.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "bench_complete = 1" not in done.stdout:
-        raise BenchError(f"the traced model calibration did not finish (see {folder / 'trace.log'})")
-    return done.stdout
 
 
 def run_log(run, bench, name="run.log"):
@@ -169,7 +160,10 @@ def main(argv=None):
     det_offset = model_offset_v(charge, params["beta"], params["cf_pf"])
     model_params = {**params, "det_offset": det_offset}
     model = run_model(model_params, model_folder)
-    vote_code, _, vote_vh = first_vote(trace_model(model_params, model_folder))
+    model_records.build(model_folder)
+    trace = model_records.simulate(model_folder, {f"param_{name}": value for name, value in model_params.items()},
+                                   "+mode=trace", "+seed=0")
+    vote_code, _, vote_vh = first_vote(trace)
     if vote_code != TRIAL_CODE:
         raise SystemExit(f"the model's first vote is at code {vote_code}, not {TRIAL_CODE}")
     model_margin_mv = (vote_vh - params["vcm"] - trip) * 1e3
@@ -217,6 +211,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, LogError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, DatasheetError, LogError, model_records.RecordError, OSError, ValueError,
+            subprocess.TimeoutExpired) as error:
         print(f"threshold check: {error}", file=sys.stderr)
         sys.exit(1)
