@@ -1101,7 +1101,9 @@ from the switch_control row to the channel. S falls at the fine crossing, and th
 reaches the bottom plate and VO through devices whose gate is S and whose source sits at VO, so they
 turn off at a level that depends on VO.
 
-We moved S's track to the other side of that row, which took the coupling to 0.28 fF. The 3-point
+A first try put a VDD track between the two on the same side. LVS then found S and VDD shorted,
+because S's gate contact sits above the VDD column and that column's met1 stub now ran up through
+it. We moved S's track to the other side of that row instead, which took the coupling to 0.28 fF. The 3-point
 INL fell to 0.043 mV at tt and from 0.153 to 0.112 mV at slow, but rose from 0.284 to 0.384 mV at
 fast. At fast the boosted gate node bends the transfer the other way (bow -0.58 mV extracted against
 -0.18 mV on the schematic). Without its wiring capacitors the bow is -0.05 mV; its 5.9 fF to VSS
