@@ -252,10 +252,11 @@ that covers it.
      - serious
      - The detector's first stage runs at 130 uA at the same load drop and pole, and the level
        converter's wiring is shielded from the gain stages, which takes its noise term at tt from
-       449 to 216 uV and the vote noise from 0.53 to 0.34 mV. The model bench places the offset at
+       449 to 216 uV and the vote noise from 0.53 to 0.34 mV (core extracted, work-tree sign-off run of
+       6750c7a). The model bench places the offset at
        254 positions across the trim range and runs 17,018 noisy calibrations a corner.
-     - Row ``noisy_offset_range`` (at most 2 mV at every corner: 1.69, 1.84 and 1.80 mV, none over
-       2 mV) and its fraction over 1 mV, bench ``noise``, and ``make threshold-check``, which
+     - Row ``noisy_offset_range`` (at most 2 mV at every corner: 1.69, 1.84 and 1.80 mV on the model
+       in the work-tree sign-off run of 6750c7a, none over 2 mV) and its fraction over 1 mV, bench ``noise``, and ``make threshold-check``, which
        calibrates the transistors at tt with the null on bit 6's threshold (design log, "Noisy
        calibrations across the trim range", "Detector noise in the votes" and "Calibration with
        the null on a threshold").
@@ -335,7 +336,8 @@ that covers it.
      - serious
      - The 1.4 mV row stays as it is, and ``noisy_offset_range`` judges 17,018 calibrations a corner
        across the trim range.
-     - Row ``noisy_offset_range``. The 1.4 mV row now misses at slow and fast (1.61 and 1.66 mV),
+     - Row ``noisy_offset_range``. The 1.4 mV row now misses at slow and fast (1.61 and 1.66 mV on
+       the model, work-tree sign-off run of 6750c7a),
        because the quieter detector moved each corner's own null next to a decision threshold,
        and stands on the pending list with that reason.
    * - E4
@@ -366,9 +368,9 @@ that covers it.
      - The timer's capacitor is a MIM like the output node's, and its threshold an NMOS Vt, both
        named in the cell, so the time follows the ramp over the cap corners and Vt rather than
        VDD. A gate-oxide capacitor hid the +200 fF crossing at ss with low R and C.
-     - Timing and core benches at the nine corners (``make crossed``, design log "Blanking at the
-       crossed corners"): 26.3 to 41.0 ns, with at least 6.9 ns before the earliest crossing and
+     - Timing and core benches (schematic blocks, core extracted) at the nine corners (``make
+       crossed`` at 49aa122, design log "Blanking at the crossed corners"): 26.3 to 41.0 ns, with at least 6.9 ns before the earliest crossing and
        no DET rise inside any preset or blanking window. 35 ns and the 5 ns margin cannot hold
        together at ss with low R and C, whose earliest crossing comes at 39.1 ns, so
        ``crossed_blanking`` stays pending as out of reach after three timers. Ten mismatch samples
-       spread the blanking by 1.3 ns (sigma, before the MIM).
+       of the timing bench spread the MIM blanking by 1.0 ns at fast and 2.1 ns at slow (sigma).
