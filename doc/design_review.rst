@@ -374,3 +374,9 @@ that covers it.
        together at ss with low R and C, whose earliest crossing comes at 39.1 ns, so
        ``crossed_blanking`` stays pending as out of reach after three timers. Ten mismatch samples
        of the timing bench spread the MIM blanking by 1.0 ns at fast and 2.1 ns at slow (sigma).
+   * - G1
+     - The datasheet timed COMP and VOTE from CLK with PH1's figures, held the offset over
+       temperature without the supply, and hid the sweep sensor's form.
+     - minor
+     - Restated from CLK, and narrowed.
+     - Timing and fixed_code benches, 61d48aa.

@@ -80,8 +80,8 @@ C) and fast (ff, 1.98 V, 85 C, low R and C).
 |---|---|---|---|---|---|
 | full-scale error, whole channel (function) | <= 10 mV | 1.28 mV | 0.49 mV | 0.44 mV | core extracted, bench `channel` |
 | gain error, 17 points at code 64 | <= 1.5 % | 0.095 % | 0.061 % | 0.096 % | core extracted, bench `sweep` |
-| INL, 17 points at code 64 | <= 1.5 mV | 0.18 mV | 0.19 mV | 0.40 mV | core extracted, bench `sweep` |
-| alternating full scale against the line | <= 1.5 mV | 0.20 mV | 0.074 mV | 0.48 mV | core extracted, bench `sweep` |
+| INL, 17 points at code 64 | <= 1.5 mV | 0.18 mV | 0.19 mV | 0.40 mV | core extracted, bench `sweep`, whose sensor is a controlled-source model; two fixed capacitors read a larger INL at fast (datasheet, under the rows of the specification) |
+| alternating full scale against the line | <= 1.5 mV | 0.20 mV | 0.074 mV | 0.48 mV | core extracted, bench `sweep`, the same sensor model |
 | offset after calibration | <= 2 mV | 0.73 mV | 0.46 mV | 0.027 mV | core extracted, bench `channel` |
 | offset before calibration, reset code, calibration mode (printed only) | none | 23.8 mV | 22.7 mV | 25.8 mV | core extracted, bench `channel` |
 | offset before calibration, reset code, normal mode (printed only) | none | -24.9 mV | -23.8 mV | -26.6 mV | core extracted, `signoff/core.toml`, bench `core` |

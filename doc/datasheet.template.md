@@ -50,8 +50,14 @@ The channel (`afe`) as the SoC sees it, with the logic that runs its calibration
 | CLK | input | VDD logic | conversion clock, 1 MHz, high is PH1 (reset) and low is PH2 (transfer) |
 | TRIM[6:0] | input | VDD logic | trim code, from `gonda_cal` |
 | CALM | input | VDD logic | calibration mode: freezes the excitation and adds the half-step unit |
-| COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 20 to 40 ns after CLK rises |
-| VOTE | output | VDD logic | clock of `gonda_cal`, 34 to 55 ns after CLK rises and 12 to 19 ns after STROBE (timing bench, schematic); TRIM and CALM must settle 120 ns before CLK falls |
+| COMP | output | VDD logic | comparator decision (VH above VCM), latched once a clock by STROBE, 31.4 to 51.3 ns after CLK rises |
+| VOTE | output | VDD logic | clock of `gonda_cal`, 43.1 to 70.5 ns after CLK rises and 11.7 to 19.2 ns after STROBE; TRIM and CALM must settle 120 ns before CLK falls |
+
+STROBE and VOTE follow the internal PH1, which rises 8.7 to 15.7 ns after CLK by the phase generator's
+delay and the gap after PH2, so STROBE comes 22.7 to 35.7 ns and VOTE 34.4 to 54.8 ns after PH1. Take
+COMP on the rise of VOTE, as `gonda_cal` does, not on an edge timed from CLK. The times are from the
+timing bench (schematic, CLK's 50 % point), `signoff sim signoff/gonda.toml timing --corner
+tt,slow,fast --samples 0` on commit 61d48aa; the first of each range is at fast and the last at slow.
 
 `gonda_cal` (`rtl/gonda_cal.sv`):
 
@@ -102,6 +108,14 @@ there.
 
 {{specification}}
 
+The sweep rows (gain error, INL and alternating full scale at code 64, and INL at 2 MS/s) and the
+transfer curves come from sweep decks whose sensor is a controlled-source model: half of each 2 pF
+side hangs on EXP or EXN and half is driven from a source scaled from it, with 1 pF from each
+excitation node to ground. Two fixed capacitors (2 pF + dC and 2 pF - dC) in its place read a larger
+INL at fast, so the INL figure at fast is lower than a capacitive sensor gives. That was a check of
+one short run a point at fast and code 64, outside the project's benches; tt, slow, 2 MS/s and the
+alternating conversions were not run with fixed capacitors.
+
 ### Block budgets and project rows
 
 {{budgets}}
@@ -130,8 +144,13 @@ C of slow and fast), and the `fixed_code` deck then converts zero input at that 
 
 The drift comes mostly from the detector's delay, which grows with temperature and lengthens the
 fine overshoot. The worst noiseless calibration across the trim range leaves 1.09 mV at tt (model
-bench), so the code holds 2 mV over about 65 K of change from the calibration temperature. A system
-that sees wider swings should recalibrate.
+bench), so at the calibration supply the code holds 2 mV over about 65 K of change from the
+calibration temperature. The held offset also moves with the supply: from 1.6 to 1.98 V it falls by
+0.46 mV at tt and 27 C (code 52) and by 1.04 mV at ff and 85 C (code 50), in `signoff sim
+signoff/studies/studies.toml fixed_code --samples 0 --at calm=0` on commit 61d48aa (corner tt with
+`--at code=52 --at vdd=1.6,1.98`, corners ff_low_supply and fast with `--at code=50`; core
+extracted). A code held while the supply crosses its range can therefore leave more than 2 mV, so a
+system whose supply or temperature moves further should recalibrate.
 
 ## Curves
 
